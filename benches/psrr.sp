@@ -1,0 +1,27 @@
+* psrr: isagate supply rejection at 50 mA
+* ==============================================================================
+* psrr.sp                            Supply rejection at 50 mA
+* ==============================================================================
+
+.include $ROOT/benches/isagate_fixture.sp
+
+.param cout = 1u
+
+VIN    vin  0 DC {vdd} AC 1
+ILOAD  vout 0 50m
+COUT   vout vesr {cout}
+RESR   vesr 0 0.05
+
+.control
+save vout vin xdut.xreg.gate
+ac dec 20 100 100Meg
+let rejection = -db(v(vout)/v(vin))
+let gate_tracking = mag(v(xdut.xreg.gate)/v(vin))
+meas ac psrr_db find rejection at=10k
+meas ac psrr_1k_db find rejection at=1k
+meas ac psrr_100k_db find rejection at=100k
+meas ac psrr_1meg_db find rejection at=1Meg
+meas ac gate_tracking_10k find gate_tracking at=10k
+.endc
+
+.end

@@ -1,0 +1,92 @@
+* stability: isagate loop gain broken at the feedback node
+* ==============================================================================
+* stability.sp                       Loop gain, phase margin and inner poles
+* ==============================================================================
+* The loop is broken between the ladder's selected tap and the amplifier input.
+* The amplifier input is a gate, so series voltage injection gives the return
+* ratio directly: T = -v(tap)/v(fb).
+
+.include $ROOT/design/isagate_core.sp
+.include $ROOT/design/isagate_regulator.sp
+
+.param cout  = 1u
+.param esr   = 0.05
+.param iload = 0
+
+* supplies and load
+VIN    vin   0 {vdd}
+VCORE  vcore 0 {vcore}
+ILOAD  vout  0 {iload}
+COUT   vout  vesr {cout}
+RESR   vesr  0 {esr}
+
+* reference and tester target
+VREF   vref_s 0 1.2
+VTGT   vtgt_s 0 1.2024
+RREF   vref_s vref 10k
+RTGT   vtgt_s vtgt 10k
+
+* trim code 16 from the logic supply, comparator idle
+VTRIM4 trim4 0 {vcore}
+XLS4   vin vcore 0 trim4 s4  s4b  isagate_level_shifter
+XLS3   vin vcore 0 0     s3  s3b  isagate_level_shifter
+XLS2   vin vcore 0 0     s2  s2b  isagate_level_shifter
+XLS1   vin vcore 0 0     s1  s1b  isagate_level_shifter
+XLS0   vin vcore 0 0     s0  s0b  isagate_level_shifter
+XLSEN  vin vcore 0 0     en  enb  isagate_level_shifter
+XLSCLK vin vcore 0 0     clk clkb isagate_level_shifter
+XCMP   vin vcore 0 sense vtgt clk clkb en enb ibn_cmp cmp_out isagate_comparator
+CCMPOUT cmp_out 0 5f
+
+* regulator with the loop broken
+XREG   vin 0 vout vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
++      isagate_regulator
+VINJ   fb tap DC 0 AC 1
+
+.control
+save vout tap fb xreg.xcore.vea xreg.gate
+op
+print v(vout) v(xreg.xcore.vea) v(xreg.gate)
+ac dec 40 1 1G
+
+* loop gain
+let loop = -v(tap)/v(fb)
+let loop_mag = mag(loop)
+let loop_ph = 180/pi*cph(loop)
+let ph_dc = loop_ph[0]
+let wrap = 360*floor((ph_dc + 180)/360)
+let loop_ph = loop_ph - wrap
+meas ac crossover when loop_mag=1 cross=1
+meas ac crossover_last when loop_mag=1 cross=last
+meas ac ph_first find loop_ph at=crossover
+meas ac ph_last find loop_ph at=crossover_last
+let pm_first = 180 + ph_first
+let pm_last = 180 + ph_last
+let pm_min_deg = min(pm_first, pm_last)
+meas ac loop_dc_db find vdb(loop) at=1
+
+* gate pole, from amplifier output to pass gate
+let gate_gain = mag(v(xreg.gate)/v(xreg.xcore.vea))
+meas ac gate_dc find gate_gain at=10
+let gate_3db = gate_dc/sqrt(2)
+meas ac gate_pole when gate_gain=gate_3db fall=1
+let gate_pole_ratio = gate_pole/crossover
+
+* amplifier output pole, above the lead-lag sections
+let ea_gain = mag(v(xreg.xcore.vea)/v(fb))
+meas ac ea_gain_dc find ea_gain at=1
+meas ac ea_gain_1meg find ea_gain at=1Meg
+meas ac ea_gain_cross find ea_gain at=crossover
+let ea_3db = ea_gain_1meg/sqrt(2)
+meas ac ea_pole when ea_gain=ea_3db fall=last
+
+* feedback node pole
+let fb_gain = mag(v(tap)/v(vout))
+meas ac fb_dc find fb_gain at=10
+let fb_3db = fb_dc/sqrt(2)
+meas ac fb_pole when fb_gain=fb_3db fall=1
+
+print pm_min_deg gate_pole_ratio
+.endc
+
+.end

@@ -1,0 +1,42 @@
+* startup: isagate bias and output after a supply ramp from 0 V
+* ==============================================================================
+* startup.sp                         Power-up from 0 V, bias and output
+* ==============================================================================
+* The bias current is read as the voltage across the beta multiplier's
+* resistor, which is proportional to it.
+
+.include $ROOT/benches/isagate_fixture.sp
+
+.param tramp = 10u
+.param cout  = 0.7u
+.param esr   = 0.05
+.csparam ramp_end = {tramp}
+.csparam tstop    = {tramp + 300u}
+
+* supply ramp, no load
+VIN    vin  0 PWL(0 0 {tramp} {vdd})
+COUT   vout vesr {cout}
+RESR   vesr 0 {esr}
+
+.control
+save vin vout xdut.xreg.xbias.ns xdut.xreg.gate
+let tail_start = tstop - 20u
+tran 20n $&tstop
+
+* bias settling
+meas tran bias_final avg v(xdut.xreg.xbias.ns) from=$&tail_start to=$&tstop
+let bias_error = abs(v(xdut.xreg.xbias.ns)/bias_final - 1)
+meas tran bias_last when bias_error=0.05 cross=last
+let settle_us = max(bias_last - ramp_end, 0)*1e6
+
+* output peak and settling
+meas tran vout_peak_v max v(vout)
+meas tran vout_final avg v(vout) from=$&tail_start to=$&tstop
+let vout_error = abs(v(vout)/1.8 - 1)
+meas tran vout_last when vout_error=0.01 cross=last
+let vout_settle_us = max(vout_last - ramp_end, 0)*1e6
+
+print settle_us vout_settle_us
+.endc
+
+.end

@@ -1,0 +1,72 @@
+* top: isagate from power-up through the trim search to 50 mA
+* ==============================================================================
+* top.sp                             Whole macro with the trim search in the loop
+* ==============================================================================
+* The trim search runs as compiled SystemVerilog in Icarus through d_cosim, on
+* the same 1 MHz clock as the comparator. Its outputs reach the macro through
+* the driver resistance of a standard cell.
+
+.include $ROOT/design/isagate_core.sp
+.include $ROOT/design/isagate_regulator.sp
+.include $ROOT/design/isagate_top.sp
+
+.param cout = 1u
+.param esr  = 0.05
+
+* supplies and load: 10 mA while trimming, then 50 mA
+VIN    vin   0 PWL(0 0 20u {vdd})
+VCORE  vcore 0 {vcore}
+ILOAD  vout  0 PWL(0 0 60u 0 61u 10m 340u 10m 341u 50m)
+COUT   vout  vesr {cout}
+RESR   vesr  0 {esr}
+
+* reference and tester target
+VREF   vref_s 0 1.2
+VTGT   vtgt_s 0 1.2024
+RREF   vref_s vref 10k
+RTGT   vtgt_s vtgt 10k
+
+* search clock, reset and start from the logic supply
+VCLK   clk_s   0 PULSE(0 {vcore} 0.5u 5n 5n 495n 1u)
+VRST   rst_s   0 PWL(0 0 40u 0 40.01u {vcore})
+VSTART start_s 0 PWL(0 0 100.2u 0 100.21u {vcore} 102.2u {vcore} 102.21u 0)
+RCLK   clk_s   cmp_clk 1k
+
+* trim search
+ADIN   [cmp_clk rst_s start_s cmp_out] [dclk drst dstart dcmp] to_digital
+ASRCH  [dclk drst dstart dcmp] [d4 d3 d2 d1 d0 den dbusy ddone] trim_search
+AOUT   [d4 d3 d2 d1 d0 den dbusy ddone] [trim4_s trim3_s trim2_s trim1_s trim0_s cmp_en_s busy done] to_analog
+.model to_digital  adc_bridge in_low={vcore/2} in_high={vcore/2}
+.model to_analog   dac_bridge out_low=0 out_high={vcore} t_rise=2n t_fall=2n
+.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/isagate_trim.vvp"]
+RTRIM4 trim4_s  trim4  1k
+RTRIM3 trim3_s  trim3  1k
+RTRIM2 trim2_s  trim2  1k
+RTRIM1 trim1_s  trim1  1k
+RTRIM0 trim0_s  trim0  1k
+REN    cmp_en_s cmp_en 1k
+
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out
++    isagate_top
+CCMPOUT cmp_out 0 5f
+
+.control
+save vin vout cmp_out done trim4_s trim3_s trim2_s trim1_s trim0_s
+tran 20n 420u
+
+let code = (v(trim4_s)*16 + v(trim3_s)*8 + v(trim2_s)*4 + v(trim1_s)*2 + v(trim0_s))/$&vcore_c
+meas tran done_us when v(done)=0.9 rise=1
+meas tran final_code find code at=335u
+meas tran vout_10mA avg v(vout) from=320u to=335u
+meas tran vout_50mA avg v(vout) from=400u to=420u
+meas tran vout_peak_v max v(vout)
+let error_pct = abs(vout_50mA/1.8 - 1)*100
+let error_10mA_pct = abs(vout_10mA/1.8 - 1)*100
+let done_us = done_us*1e6
+print final_code done_us error_10mA_pct
+print error_pct
+.endc
+
+.csparam vcore_c = {vcore}
+
+.end

@@ -1,0 +1,26 @@
+* ==============================================================================
+* isagate_regulator.sp               Bias, core, pass device and trim ladder
+* ==============================================================================
+* The ladder's selected tap and the amplifier's feedback input are separate
+* ports, so that a stability testbench can break the loop between them. The top
+* level joins them.
+
+.subckt isagate_regulator vin gnd vout ref tap fb sense ibn_cmp
++ s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
+
+XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok     isagate_bias
+XCORE  vin gnd ref fb gate ibn_ea ibp_ea ibn_buf ibp_buf ok isagate_core
+XPASS  vin gate vout                                        isagate_pass
+XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
+
+* wire loads
+CWGATE   gate    gnd 200f
+CWFB     fb      gnd 10f
+CWSENSE  sense   gnd 10f
+CWIBEA   ibn_ea  gnd 20f
+CWIPEA   ibp_ea  gnd 20f
+CWIBBUF  ibn_buf gnd 20f
+CWIPBUF  ibp_buf gnd 20f
+CWOK     ok      gnd 10f
+
+.ends isagate_regulator
