@@ -1,0 +1,171 @@
+* buffer: super source follower with the pass device at 50 mA
+* ==============================================================================
+* buffer.sp                     Follower damping, C1 margin and V1 parasitic
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply, bias and enable
+* ------------------------------------------------------------------------------
+VIN    vin   0     {vdd}
+IBN    ibn   0     1u
+IBP    vin   ibp   1u
+ROK    vin   ok    100k
+COK    ok    0     50f
+
+* ------------------------------------------------------------------------------
+* Error amplifier output
+* ------------------------------------------------------------------------------
+* The integrator sets vea so that the pass device carries 50 mA into 36 Ohm at
+* 1.8 V. Its unity gain lies near 0.2 Hz, so it is open in every AC sweep.
+VSET   vset  0     1.8
+GINT   0     hold  out  vset  1
+CINT   hold  0     1
+RINT   hold  0     1e12
+ESRC   eth   0     hold 0     1
+VSIG   vsrc  eth   dc 0 ac 0
+
+* 1.3 MOhm at DC, 150 kOhm above the lead-lag poles, 40 fF of EA output node
+RDC    vsrc  in    1.3meg
+RHF    vsrc  lag   170k
+CLAG   lag   in    100p
+CEA    in    0     40f
+
+* ------------------------------------------------------------------------------
+* Follower and pass device
+* ------------------------------------------------------------------------------
+XBUF   vin 0 in gate ibn ibp ok   isagate_buffer
+XPASS  vin gate out               isagate_pass
+COUT   out   0     1u
+RLOAD  out   0     36
+
+* test currents into the gate and into V1
+ITG    0     gate         dc 0 ac 0
+ITV    0     xbuf.v1      dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Extraction
+* ------------------------------------------------------------------------------
+* Two AC runs at 1 MHz, one with a test current into the gate and one into V1,
+* give two equations at each node. KCL at the gate gives YG*vg + W*v1 = itest,
+* with YG = jw*C2 and W = Y1 + gm2. KCL at V1 gives gm1*(vg - vin) - Y1*v1 =
+* -itest(V1), where Y1 is the whole admittance at V1. Solving both pairs yields
+* C2, gm1, gm2 and Y1. A third pair of runs at 100 MHz, where C1 is a short
+* behind R1, gives Cp from the imaginary part of Y1, and a pair at 10 kHz
+* gives the drain conductance g1 at V1 from its real part. R1 and C1 follow
+* from 1/(Y1 - g1 - jw*Cp) at 1 MHz.
+* The gate pair is the quadratic left of the cubic
+* a3*s^3 + a2*s^2 + a1*s + a0 once the low pole near 1/(R1*C1) is dropped:
+*   a3 = C2*Cp*R1*C1, a2 = C2*(C1 + Cp) + gm1*Cp*R1*C1,
+*   a1 = gm1*(C1 + Cp + gm2*R1*C1), a0 = gm1*gm2,
+* so f_pair = sqrt(a1/a3)/(2*pi) and its damping is a2/(2*sqrt(a1*a3)).
+* The V1 pole is 1/(2*pi*R1*Cp). The closed-loop response vg/vea is swept too,
+* and its -3 dB frequency is printed as a check on the pair.
+
+.control
+op
+let vea_v    = v(in)
+let gate_v   = v(gate)
+let v1_v     = v(xbuf.v1)
+let iload_ma = v(out)/36*1e3
+print vea_v gate_v v1_v iload_ma
+
+* closed-loop sweep
+alter VSIG ac = 1
+ac dec 40 1k 1g
+let gain = vm(gate)/vm(in)
+let gain0 = gain[0]
+meas ac buffer_bw_hz when gain=$&gain0*0.7071 fall=1
+meas ac peak_gain max gain
+alter VSIG ac = 0
+
+* test current into the gate, then into V1, at 1 MHz and 100 MHz
+alter ITG ac = 1
+ac lin 1 1meg 1meg
+alter ITG ac = 0
+alter ITV ac = 1
+ac lin 1 1meg 1meg
+alter ITV ac = 0
+alter ITG ac = 1
+ac lin 1 100meg 100meg
+alter ITG ac = 0
+alter ITV ac = 1
+ac lin 1 100meg 100meg
+alter ITV ac = 0
+alter ITG ac = 1
+ac lin 1 10k 10k
+alter ITG ac = 0
+alter ITV ac = 1
+ac lin 1 10k 10k
+
+* two-port solution at 1 MHz
+let w1   = 2*pi*1e6
+let vga  = ac2.v(gate)
+let v1a  = ac2.v(xbuf.v1)
+let via  = ac2.v(in)
+let vgb  = ac3.v(gate)
+let v1b  = ac3.v(xbuf.v1)
+let vib  = ac3.v(in)
+let det  = vga*v1b - vgb*v1a
+let yg   = (v1b - v1a)/det
+let wsum = (vga - vgb)/det
+let da   = vga - via
+let db   = vgb - vib
+let det2 = db*v1a - da*v1b
+let gm1c = -v1a/det2
+let y1   = -da/det2
+let gm2c = wsum - y1
+
+* same at 100 MHz, only Y1 is kept
+let w2    = 2*pi*1e8
+let vga2  = ac4.v(gate)
+let v1a2  = ac4.v(xbuf.v1)
+let via2  = ac4.v(in)
+let vgb2  = ac5.v(gate)
+let v1b2  = ac5.v(xbuf.v1)
+let vib2  = ac5.v(in)
+let da2   = vga2 - via2
+let db2   = vgb2 - vib2
+let det22 = db2*v1a2 - da2*v1b2
+let y1hf  = -da2/det22
+
+* same at 10 kHz, where the real part of Y1 is the drain conductance at V1
+let da3   = ac6.v(gate) - ac6.v(in)
+let db3   = ac7.v(gate) - ac7.v(in)
+let det23 = db3*ac6.v(xbuf.v1) - da3*ac7.v(xbuf.v1)
+let g1    = real(-da3/det23)
+
+* element values
+let c2    = imag(yg)/w1
+let gm1   = real(gm1c)
+let gm2   = real(gm2c)
+let cp0   = imag(y1hf)/w2
+let zb    = 1/(y1 - g1 - j(w1*cp0))
+let r1    = real(zb)
+let c1    = -1/(w1*imag(zb))
+let tau   = r1*c1
+let cp    = cp0 - c1/(1 + (w2*tau)^2)
+let a1    = gm1*r1
+let a2    = gm2*r1
+
+* figures
+let c1_margin  = c1*a1*a2/(4*c2)
+let c1_over_cp = c1/cp
+let k3 = c2*cp*tau
+let k2 = c2*(c1 + cp) + gm1*cp*tau
+let k1 = gm1*(c1 + cp + gm2*tau)
+let pair_hz      = sqrt(k1/k3)/(2*pi)
+let pair_damping = k2/(2*sqrt(k1*k3))
+let v1_pole_hz   = 1/(2*pi*r1*cp)
+let c2_pf  = c2*1e12
+let c1_pf  = c1*1e12
+let cp_ff  = cp*1e15
+let r1_kohm = r1*1e-3
+let gm1_us = gm1*1e6
+let gm2_us = gm2*1e6
+let g1_us  = g1*1e6
+print c2_pf c1_pf cp_ff r1_kohm gm1_us gm2_us g1_us a1 a2
+print pair_hz pair_damping v1_pole_hz
+print c1_margin c1_over_cp
+.endc
+
+.end

@@ -1,0 +1,72 @@
+* ==============================================================================
+* isagate_ea.sp                      Folded-cascode error amplifier
+* ==============================================================================
+
+.subckt isagate_ea vin gnd ref fb out ibn ibp
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+XMPB   ibn  ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA reference diode
+XMCN   ibp  ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=6 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate, narrow so it sits a Vdsat above the cascodes
+XMT    tail ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=16 ad=9.28 as=10.4 pd=73.8 ps=83.5 $ 16 uA tail
+XMA    p    ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 nf=3  ad=2.32 as=3.48 pd=18.3 ps=27.4 $ three units of 0.45 uA set both cascode currents
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+* fb sits on the diode side of the folding mirror, so out rises with fb.
+XMFB   x    fb   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8  ad=11.6 as=13.1 pd=84.6 ps=95.3 $ weak inversion at 8 uA, gm near 150 uS
+XMRF   y    ref  tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8  ad=11.6 as=13.1 pd=84.6 ps=95.3 $ copy of XMFB
+
+* ------------------------------------------------------------------------------
+* Folding mirror and cascodes
+* ------------------------------------------------------------------------------
+XMBX   x    p    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2  ad=2.32 as=4.64 pd=17.2 ps=34.3 $ 8.5 uA, saturated at the 0.25 V left under the cascode
+XMBY   y    p    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2  ad=2.32 as=4.64 pd=17.2 ps=34.3 $ copy of XMBX
+XMCX   p    ibp  x    gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.35 uA, wide for a low Vgs and a low output floor
+XMCY   out  ibp  y    gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMCX
+
+* ------------------------------------------------------------------------------
+* VIN-referred load
+* ------------------------------------------------------------------------------
+* A slice of the pass device and a copy of the follower's M1, each at its own
+* current density at the trim load, set the top of Ro_p. At zero error the
+* output then rests near vin - Vsg_pass - Vsg1, less the resistor's drop, so
+* the loop only supplies what the load adds to the gate drive. XMSK keeps the
+* two diodes biased when the output rises and Ro_p carries nothing, so the DC
+* impedance, and with it the lead-lag poles, stay put at light load.
+XMSL   t1   t1   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ pass slice, 1 uA/um as at 10 mA
+XMRC   t2   t2   t1   t1   sky130_fd_pr__pfet_g5v0d10v5 w=11 l=0.5 nf=1  ad=3.19 as=3.19 pd=22.6 ps=22.6 $ M1 copy, 0.125 uA/um as at 5 uA
+XMSK   t2   ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=6 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA through the diodes, copy of XMCN
+XRO1   t2   r1   vin       sky130_fd_pr__res_high_po w=0.35 l=430                                       $ Ro_p, 1.6 MOhm in four parts
+XRO2   r1   r2   vin       sky130_fd_pr__res_high_po w=0.35 l=430
+XRO3   r2   r3   vin       sky130_fd_pr__res_high_po w=0.35 l=430
+XRO4   r3   out  vin       sky130_fd_pr__res_high_po w=0.35 l=430
+XMC    out  ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=8  l=4 nf=2  ad=1.16 as=2.32 pd=9.16 ps=18.3 $ two units into out, Ro_p carries the third
+
+* ------------------------------------------------------------------------------
+* Lead-lag sections
+* ------------------------------------------------------------------------------
+* Each section drops the load impedance by about three, so the gain near the
+* crossover is about 30 while the DC gain stays above 250.
+XRZ1   out  z1   vin       sky130_fd_pr__res_high_po w=0.35 l=859                                       $ 800 kOhm, zero near 30 kHz
+XCZ1   z1   vin            sky130_fd_pr__cap_mim_m3_1 w=57 l=57                                          $ 6.5 pF, pole near 10 kHz
+XRZ2   out  z2   vin       sky130_fd_pr__res_high_po w=0.35 l=286                                       $ 267 kOhm, zero near 300 kHz
+XCZ2   z2   vin            sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          $ 2 pF, pole near 100 kHz
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+CWTAIL  tail  gnd  5f
+CWX     x     gnd  3f
+CWY     y     gnd  3f
+CWP     p     gnd  3f
+CWT1    t1    gnd  1f
+CWT2    t2    gnd  1f
+CWZ1    z1    gnd  2f
+CWZ2    z2    gnd  2f
+CWIBN   ibn   gnd  2f
+CWIBP   ibp   gnd  2f
+
+.ends isagate_ea
