@@ -23,7 +23,7 @@ $(BUILD)/rtl/isagate_trim.vvp: rtl/isagate_trim.sv
 # Generated ladder netlist
 # ------------------------------------------------------------------------------
 ladder:
-	$(PYTHON) design/gen_ladder.py > design/isagate_ladder.sp
+	$(PYTHON) design/gen_ladder.py
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at one corner

@@ -80,13 +80,11 @@ meas ac ea_gain_cross find ea_gain at=crossover
 let ea_3db = ea_gain_1meg/sqrt(2)
 meas ac ea_pole when ea_gain=ea_3db fall=last
 
-* feedback node pole
-let fb_gain = mag(v(tap)/v(vout))
-meas ac fb_dc find fb_gain at=10
-let fb_3db = fb_dc/sqrt(2)
-meas ac fb_pole when fb_gain=fb_3db fall=1
+* feedback node lag at the crossover
+let fb_phase = 180/pi*cph(v(tap)/v(vout))
+meas ac fb_lag_deg find fb_phase at=crossover
 
-print pm_min_deg gate_pole_ratio
+print pm_min_deg gate_pole_ratio crossover ea_gain_cross
 .endc
 
 .end

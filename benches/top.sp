@@ -55,7 +55,8 @@ save vin vout cmp_out done trim4_s trim3_s trim2_s trim1_s trim0_s
 tran 20n 420u
 
 let code = (v(trim4_s)*16 + v(trim3_s)*8 + v(trim2_s)*4 + v(trim1_s)*2 + v(trim0_s))/$&vcore_c
-meas tran done_us when v(done)=0.9 rise=1
+let done_level = v(done)/$&vcore_c
+meas tran done_us when done_level=0.5 rise=1
 meas tran final_code find code at=335u
 meas tran vout_10mA avg v(vout) from=320u to=335u
 meas tran vout_50mA avg v(vout) from=400u to=420u

@@ -236,7 +236,6 @@ def run(root, workdir, header, netlist, vcore):
         cwd=workdir,
         capture_output=True,
         text=True,
-        timeout=1500,
     )
     (workdir / "trim.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -260,7 +259,7 @@ def main():
         output = run(Path.cwd(), workdir, header, netlist, vcore)
         decisions, checks = parse_log(output)
         result = figures(decisions, checks)
-    except (MeasureError, subprocess.TimeoutExpired) as failure:
+    except MeasureError as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
 
