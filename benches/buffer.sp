@@ -3,44 +3,37 @@
 * buffer.sp                     Follower damping, C1 margin and V1 parasitic
 * ==============================================================================
 
+.include $ROOT/design/isagate_core.sp
+.include $ROOT/design/isagate_regulator.sp
+
 * ------------------------------------------------------------------------------
-* Supply, bias and enable
+* Regulator at 50 mA, trim code 16
 * ------------------------------------------------------------------------------
+* The loop is closed for DC only. The ladder tap reaches the amplifier input
+* through a large inductor and the input is held at AC ground through a large
+* capacitor, so in every AC sweep the follower is driven from the amplifier's
+* own output impedance and loaded by the pass device.
 VIN    vin   0     {vdd}
-IBN    ibn   0     1u
-IBP    vin   ibp   1u
-ROK    vin   ok    100k
-COK    ok    0     50f
-
-* ------------------------------------------------------------------------------
-* Error amplifier output
-* ------------------------------------------------------------------------------
-* The integrator sets vea so that the pass device carries 50 mA into 36 Ohm at
-* 1.8 V. Its unity gain lies near 0.2 Hz, so it is open in every AC sweep.
-VSET   vset  0     1.8
-GINT   0     hold  out  vset  1
-CINT   hold  0     1
-RINT   hold  0     1e12
-ESRC   eth   0     hold 0     1
-VSIG   vsrc  eth   dc 0 ac 0
-
-* 1.3 MOhm at DC, 150 kOhm above the lead-lag poles, 40 fF of EA output node
-RDC    vsrc  in    1.3meg
-RHF    vsrc  lag   170k
-CLAG   lag   in    100p
-CEA    in    0     40f
-
-* ------------------------------------------------------------------------------
-* Follower and pass device
-* ------------------------------------------------------------------------------
-XBUF   vin 0 in gate ibn ibp ok   isagate_buffer
-XPASS  vin gate out               isagate_pass
+VCORE  vcore 0     {vcore}
+VTRIM4 trim4 0     {vcore}
+XLS4   vin vcore 0 trim4 s4  s4b  isagate_level_shifter
+XLS3   vin vcore 0 0     s3  s3b  isagate_level_shifter
+XLS2   vin vcore 0 0     s2  s2b  isagate_level_shifter
+XLS1   vin vcore 0 0     s1  s1b  isagate_level_shifter
+XLS0   vin vcore 0 0     s0  s0b  isagate_level_shifter
+VREF   vref_s 0 1.2
+RREF   vref_s vref 10k
+XREG   vin 0 out vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
++      isagate_regulator
+LDC    tap   fb    1e9
+CAC    fb    0     1
 COUT   out   0     1u
 RLOAD  out   0     36
+CIBN   ibn_cmp 0   10f
 
 * test currents into the gate and into V1
-ITG    0     gate         dc 0 ac 0
-ITV    0     xbuf.v1      dc 0 ac 0
+ITG    0     xreg.gate          dc 0 ac 0
+ITV    0     xreg.xcore.xbuf.v1 dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Extraction
@@ -63,20 +56,20 @@ ITV    0     xbuf.v1      dc 0 ac 0
 
 .control
 op
-let vea_v    = v(in)
-let gate_v   = v(gate)
-let v1_v     = v(xbuf.v1)
+let vea_v    = v(xreg.xcore.vea)
+let gate_v   = v(xreg.gate)
+let v1_v     = v(xreg.xcore.xbuf.v1)
 let iload_ma = v(out)/36*1e3
 print vea_v gate_v v1_v iload_ma
 
 * closed-loop sweep
-alter VSIG ac = 1
+alter VREF ac = 1
 ac dec 40 1k 1g
-let gain = vm(gate)/vm(in)
+let gain = vm(xreg.gate)/vm(xreg.xcore.vea)
 let gain0 = gain[0]
 meas ac buffer_bw_hz when gain=$&gain0*0.7071 fall=1
 meas ac peak_gain max gain
-alter VSIG ac = 0
+alter VREF ac = 0
 
 * test current into the gate, then into V1, at 1 MHz and 100 MHz
 alter ITG ac = 1
@@ -99,12 +92,12 @@ ac lin 1 10k 10k
 
 * two-port solution at 1 MHz
 let w1   = 2*pi*1e6
-let vga  = ac2.v(gate)
-let v1a  = ac2.v(xbuf.v1)
-let via  = ac2.v(in)
-let vgb  = ac3.v(gate)
-let v1b  = ac3.v(xbuf.v1)
-let vib  = ac3.v(in)
+let vga  = ac2.v(xreg.gate)
+let v1a  = ac2.v(xreg.xcore.xbuf.v1)
+let via  = ac2.v(xreg.xcore.vea)
+let vgb  = ac3.v(xreg.gate)
+let v1b  = ac3.v(xreg.xcore.xbuf.v1)
+let vib  = ac3.v(xreg.xcore.vea)
 let det  = vga*v1b - vgb*v1a
 let yg   = (v1b - v1a)/det
 let wsum = (vga - vgb)/det
@@ -117,21 +110,21 @@ let gm2c = wsum - y1
 
 * same at 100 MHz, only Y1 is kept
 let w2    = 2*pi*1e8
-let vga2  = ac4.v(gate)
-let v1a2  = ac4.v(xbuf.v1)
-let via2  = ac4.v(in)
-let vgb2  = ac5.v(gate)
-let v1b2  = ac5.v(xbuf.v1)
-let vib2  = ac5.v(in)
+let vga2  = ac4.v(xreg.gate)
+let v1a2  = ac4.v(xreg.xcore.xbuf.v1)
+let via2  = ac4.v(xreg.xcore.vea)
+let vgb2  = ac5.v(xreg.gate)
+let v1b2  = ac5.v(xreg.xcore.xbuf.v1)
+let vib2  = ac5.v(xreg.xcore.vea)
 let da2   = vga2 - via2
 let db2   = vgb2 - vib2
 let det22 = db2*v1a2 - da2*v1b2
 let y1hf  = -da2/det22
 
 * same at 10 kHz, where the real part of Y1 is the drain conductance at V1
-let da3   = ac6.v(gate) - ac6.v(in)
-let db3   = ac7.v(gate) - ac7.v(in)
-let det23 = db3*ac6.v(xbuf.v1) - da3*ac7.v(xbuf.v1)
+let da3   = ac6.v(xreg.gate) - ac6.v(xreg.xcore.vea)
+let db3   = ac7.v(xreg.gate) - ac7.v(xreg.xcore.vea)
+let det23 = db3*ac6.v(xreg.xcore.xbuf.v1) - da3*ac7.v(xreg.xcore.xbuf.v1)
 let g1    = real(-da3/det23)
 
 * element values

@@ -5,33 +5,19 @@
 
 .include $ROOT/benches/isagate_fixture.sp
 
-.param iload_dc = 0
-
 VIN    vin  0 {vdd}
-ILOAD  vout 0 {iload_dc}
+ILOAD  vout 0 0
 COUT   vout 0 1u
 
 .control
-save vout
-op
-let vout_0mA = v(vout)
-
-alterparam iload_dc = 10m
-reset
-op
-let vout_10mA = v(vout)
-
-alterparam iload_dc = 50m
-reset
-op
-let vout_50mA = v(vout)
-let vea_50mA = v(xdut.xreg.xcore.vea)
-let gate_50mA = v(xdut.xreg.gate)
-
-let err_0 = abs(vout_0mA/1.8 - 1)*100
-let err_10 = abs(vout_10mA/1.8 - 1)*100
-let err_50 = abs(vout_50mA/1.8 - 1)*100
-let error_pct = max(max(err_0, err_10), err_50)
+save vout xdut.xreg.xcore.vea xdut.xreg.gate
+dc ILOAD 0 50m 10m
+let vout_0mA  = v(vout)[0]
+let vout_10mA = v(vout)[1]
+let vout_50mA = v(vout)[5]
+let vea_50mA  = v(xdut.xreg.xcore.vea)[5]
+let gate_50mA = v(xdut.xreg.gate)[5]
+let error_pct = vecmax(abs(v(vout)/1.8 - 1))*100
 
 print vout_0mA vout_10mA vout_50mA vea_50mA gate_50mA
 print error_pct
