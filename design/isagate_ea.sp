@@ -46,6 +46,17 @@ XRO4   r3   out  vin       sky130_fd_pr__res_high_po w=0.35 l=430
 XMC    out  ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=8  l=4 nf=2  ad=1.16 as=2.32 pd=9.16 ps=18.3 $ two units into out, Ro_p carries the third
 
 * ------------------------------------------------------------------------------
+* Slew boost
+* ------------------------------------------------------------------------------
+* When fb runs far above ref, as when the output overshoots at power-up, the
+* output cascode turns off and y climbs towards the tail. XMBD then pulls a few
+* uA through XMBP, and XMBO lifts out far faster than Ro_p and the lead-lag
+* capacitors allow. In regulation y sits near 0.3 V and XMBD is off.
+XMBD   bd   y    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA once y passes 1 V, pA at 0.3 V
+XMBP   bd   bd   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
+XMBO   out  bd   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMBD into out
+
+* ------------------------------------------------------------------------------
 * Lead-lag sections
 * ------------------------------------------------------------------------------
 * Each section drops the load impedance by about three, so the gain near the
@@ -66,6 +77,7 @@ CWT1    t1    gnd  1f
 CWT2    t2    gnd  1f
 CWZ1    z1    gnd  2f
 CWZ2    z2    gnd  2f
+CWBD    bd    gnd  1f
 CWIBN   ibn   gnd  2f
 CWIBP   ibp   gnd  2f
 
