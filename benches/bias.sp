@@ -6,6 +6,7 @@
 .param tramp = 10u
 .param vdip  = 2.0
 .param vlow  = 3.0
+.param vmid  = 3.5
 .param vhigh = 5.5
 
 * Gear integration, because trapezoidal ringing on the floating gate loads
@@ -24,7 +25,9 @@
 .param t_dip3  = {t_dip2 + 200u}
 .param t_low0  = {t_dip3 + 50u}
 .param t_low1  = {t_low0 + 20u}
-.param t_high0 = {t_low1 + 40u}
+.param t_mid0  = {t_low1 + 40u}
+.param t_mid1  = {t_mid0 + 10u}
+.param t_high0 = {t_mid1 + 40u}
 .param t_high1 = {t_high0 + 20u}
 .param t_end0  = {t_high1 + 40u}
 .param t_end1  = {t_end0 + 20u}
@@ -36,19 +39,22 @@
 .csparam cmp_end   = {t_cmp1}
 .csparam dip_start = {t_dip0}
 .csparam dip_low   = {t_dip2}
-.csparam dip_end   = {t_dip3}
-.csparam low_end   = {t_high0}
+.csparam line_start = {t_low0}
+.csparam low_end   = {t_mid0}
+.csparam mid_end   = {t_high0}
 .csparam high_end  = {t_end0}
 .csparam tstop     = {t_stop}
+.csparam vin_end   = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supply
 * ------------------------------------------------------------------------------
 * VIN ramps up from 0 V and holds, dips slowly below the ok threshold and back,
-* then steps to 3.0 V and 5.5 V for the line figure and returns to vdd.
+* then holds at 3.0, 3.5 and 5.5 V for the headroom and line figures.
 VIN    vin   0     PWL(0 0 {tramp} {vdd} {t_dip0} {vdd} {t_dip1} {vdip} {t_dip2} {vdip}
-+                      {t_dip3} {vdd} {t_low0} {vdd} {t_low1} {vlow} {t_high0} {vlow}
-+                      {t_high1} {vhigh} {t_end0} {vhigh} {t_end1} {vdd})
++                      {t_dip3} {vdd} {t_low0} {vdd} {t_low1} {vlow} {t_mid0} {vlow}
++                      {t_mid1} {vmid} {t_high0} {vmid} {t_high1} {vhigh} {t_end0} {vhigh}
++                      {t_end1} {vdd})
 VDD    vin   vin_dut 0
 
 * ------------------------------------------------------------------------------
@@ -100,7 +106,7 @@ CW3    okb  0 5f
 * Measurements
 * ------------------------------------------------------------------------------
 .control
-save vin ok xdut.ns i(VDD) i(VMEA) i(VMEB) i(VMPA) i(VMPB) i(VMC)
+save vin ok xdut.ns xdut.st xdut.run i(VDD) i(VMEA) i(VMEB) i(VMPA) i(VMPB) i(VMC)
 tran 20n $&tstop 0 200n
 
 let i_ea  = -i(VMEA)
@@ -121,7 +127,7 @@ meas tran p_buf_fin avg p_buf from=$&fin0 to=$&hold_end
 
 * settling: last sample outside 5% before the end of the window
 * A core that never started sits near 0 V at ns and would look settled, so it
-* is given the whole window instead.
+* is charged with the whole window instead.
 let early    = time lt hold_end
 let core_out = early * (abs(ns/ns_fin - 1) gt 0.05)
 let any_out  = core_out + (abs(i_ea/i_ea_fin - 1) gt 0.05) + (abs(i_buf/i_buf_fin - 1) gt 0.05)
@@ -129,6 +135,7 @@ let any_out  = any_out + (abs(i_cmp/i_cmp_fin - 1) gt 0.05) + (abs(p_ea/p_ea_fin
 let any_out  = early * ((any_out + (abs(p_buf/p_buf_fin - 1) gt 0.05)) gt 0)
 let t_core   = vecmax(core_out * time)
 let t_all    = vecmax(any_out * time)
+let settle_vin = vecmax(core_out * v(vin))
 if ns_fin < 0.02
   echo "bias did not start"
   let t_core = hold_end
@@ -136,7 +143,7 @@ if ns_fin < 0.02
 end
 let settle_us = max(t_core - ramp_end, 0)*1e6
 let outputs_settle_us = max(t_all - ramp_end, 0)*1e6
-print settle_us outputs_settle_us
+print settle_us outputs_settle_us settle_vin
 
 * ok on the ramp: first sample above half of VIN once VIN exceeds 1 V
 let ok_high  = (v(ok) gt 0.5*v(vin)) * (v(vin) gt 1)
@@ -180,44 +187,75 @@ meas tran p_ea_off  avg p_ea  from=$&cmp1 to=$&cmp_end
 meas tran i_cmp_on  avg i_cmp from=$&cmp0 to=$&cmp_start
 meas tran i_cmp_off avg i_cmp from=$&cmp1 to=$&cmp_end
 meas tran i_cmp_bk  avg i_cmp from=$&cmp2 to=$&cmp3
+let cmp_win  = (time gt cmp_start) * (time lt cmp3)
+let kick_ns  = vecmax(cmp_win * abs(ns/ns_on - 1))
+let kick_ea  = vecmax(cmp_win * abs(i_ea/i_ea_on - 1))
+let kick_pea = vecmax(cmp_win * abs(p_ea/p_ea_on - 1))
+let cmp_kick_pct      = 100*max(max(kick_ns, kick_ea), kick_pea)
 let cmp_off_shift_pct = 100*max(max(abs(ns_off/ns_on - 1), abs(i_ea_off/i_ea_on - 1)), abs(p_ea_off/p_ea_on - 1))
 let cmp_off_na        = i_cmp_off*1e9
 let cmp_back_pct      = 100*abs(i_cmp_bk/i_cmp_on - 1)
-print cmp_off_shift_pct cmp_off_na cmp_back_pct
+print cmp_kick_pct cmp_off_shift_pct cmp_off_na cmp_back_pct
 
-* line: 3.0 V against 5.5 V
+* headroom (3.0 V against 3.5 V) and line (3.0 V against 5.5 V)
 let low0  = low_end - 20u
+let mid0  = mid_end - 20u
 let high0 = high_end - 20u
-meas tran i_ea_lo  avg i_ea  from=$&low0  to=$&low_end
-meas tran i_ea_hi  avg i_ea  from=$&high0 to=$&high_end
-meas tran i_buf_lo avg i_buf from=$&low0  to=$&low_end
-meas tran i_buf_hi avg i_buf from=$&high0 to=$&high_end
-meas tran i_cmp_lo avg i_cmp from=$&low0  to=$&low_end
-meas tran i_cmp_hi avg i_cmp from=$&high0 to=$&high_end
-meas tran p_ea_lo  avg p_ea  from=$&low0  to=$&low_end
-meas tran p_ea_hi  avg p_ea  from=$&high0 to=$&high_end
-meas tran p_buf_lo avg p_buf from=$&low0  to=$&low_end
-meas tran p_buf_hi avg p_buf from=$&high0 to=$&high_end
-let line_n   = max(max(abs(i_ea_lo/i_ea_hi - 1), abs(i_buf_lo/i_buf_hi - 1)), abs(i_cmp_lo/i_cmp_hi - 1))
-let line_p   = max(abs(p_ea_lo/p_ea_hi - 1), abs(p_buf_lo/p_buf_hi - 1))
-let line_pct = 100*max(line_n, line_p)
-print line_pct
+meas tran i_ea_lo   avg i_ea  from=$&low0  to=$&low_end
+meas tran i_ea_mid  avg i_ea  from=$&mid0  to=$&mid_end
+meas tran i_ea_hi   avg i_ea  from=$&high0 to=$&high_end
+meas tran i_buf_lo  avg i_buf from=$&low0  to=$&low_end
+meas tran i_buf_mid avg i_buf from=$&mid0  to=$&mid_end
+meas tran i_buf_hi  avg i_buf from=$&high0 to=$&high_end
+meas tran i_cmp_lo  avg i_cmp from=$&low0  to=$&low_end
+meas tran i_cmp_mid avg i_cmp from=$&mid0  to=$&mid_end
+meas tran i_cmp_hi  avg i_cmp from=$&high0 to=$&high_end
+meas tran p_ea_lo   avg p_ea  from=$&low0  to=$&low_end
+meas tran p_ea_mid  avg p_ea  from=$&mid0  to=$&mid_end
+meas tran p_ea_hi   avg p_ea  from=$&high0 to=$&high_end
+meas tran p_buf_lo  avg p_buf from=$&low0  to=$&low_end
+meas tran p_buf_mid avg p_buf from=$&mid0  to=$&mid_end
+meas tran p_buf_hi  avg p_buf from=$&high0 to=$&high_end
+let room_n = max(max(abs(i_ea_lo/i_ea_mid - 1), abs(i_buf_lo/i_buf_mid - 1)), abs(i_cmp_lo/i_cmp_mid - 1))
+let room_p = max(abs(p_ea_lo/p_ea_mid - 1), abs(p_buf_lo/p_buf_mid - 1))
+let line_n = max(max(abs(i_ea_lo/i_ea_hi - 1), abs(i_buf_lo/i_buf_hi - 1)), abs(i_cmp_lo/i_cmp_hi - 1))
+let line_p = max(abs(p_ea_lo/p_ea_hi - 1), abs(p_buf_lo/p_buf_hi - 1))
+let headroom_pct = 100*max(room_n, room_p)
+let line_pct     = 100*max(line_n, line_p)
+print headroom_pct line_pct
 
-* outputs and supply current at the end, at vdd
+* outputs, supply current and start-up state at the end, at vdd
 let end0 = tstop - 20u
-meas tran i_ibn_ea   avg i_ea   from=$&end0 to=$&tstop
-meas tran i_ibn_buf  avg i_buf  from=$&end0 to=$&tstop
-meas tran i_ibn_cmp  avg i_cmp  from=$&end0 to=$&tstop
-meas tran i_ibp_ea   avg p_ea   from=$&end0 to=$&tstop
-meas tran i_ibp_buf  avg p_buf  from=$&end0 to=$&tstop
-meas tran i_vin      avg i(VDD) from=$&end0 to=$&tstop
+meas tran i_ibn_ea  avg i_ea   from=$&end0 to=$&tstop
+meas tran i_ibn_buf avg i_buf  from=$&end0 to=$&tstop
+meas tran i_ibn_cmp avg i_cmp  from=$&end0 to=$&tstop
+meas tran i_ibp_ea  avg p_ea   from=$&end0 to=$&tstop
+meas tran i_ibp_buf avg p_buf  from=$&end0 to=$&tstop
+meas tran i_vin     avg i(VDD) from=$&end0 to=$&tstop
+meas tran st_end    max v(xdut.st)  from=$&end0 to=$&tstop
+meas tran run_end   min v(xdut.run) from=$&end0 to=$&tstop
+meas tran ns_end    avg ns     from=$&end0 to=$&tstop
+
+* time with ok high while the bias is away from its final value, over the
+* ramp, the hold and the dip (the comparator output is left out, as it is
+* switched off on purpose)
+let away = (abs(ns/ns_end - 1) gt 0.05) + (abs(i_ea/i_ibn_ea - 1) gt 0.05)
+let away = away + (abs(i_buf/i_ibn_buf - 1) gt 0.05) + (abs(p_ea/i_ibp_ea - 1) gt 0.05)
+let away = away + (abs(p_buf/i_ibp_buf - 1) gt 0.05)
+let watch   = (time lt cmp_start) + (time gt dip_start) * (time lt line_start)
+let ok_away = ok_high * watch * (away gt 0)
+meas tran ok_away_s integ ok_away from=0 to=$&line_start
+let ok_unsettled_us = ok_away_s*1e6
+
 let i_ibn_ea_ua  = i_ibn_ea*1e6
 let i_ibn_buf_ua = i_ibn_buf*1e6
 let i_ibn_cmp_ua = i_ibn_cmp*1e6
 let i_ibp_ea_ua  = i_ibp_ea*1e6
 let i_ibp_buf_ua = i_ibp_buf*1e6
 let idd_ua       = i_vin*1e6
-print i_ibn_ea_ua i_ibn_buf_ua i_ibn_cmp_ua i_ibp_ea_ua i_ibp_buf_ua idd_ua
+let startup_gate_mv = 1e3*max(st_end, vin_end - run_end)
+print i_ibn_ea_ua i_ibn_buf_ua i_ibn_cmp_ua i_ibp_ea_ua i_ibp_buf_ua idd_ua startup_gate_mv
+print ok_unsettled_us
 .endc
 
 .end

@@ -1,10 +1,14 @@
-trim comparator decisions, timing, offset, kickback and current
+trim comparator decisions, timing, offset, kickback, wake-up and current
 * ==============================================================================
 * comparator.sp                      Trim comparator testbench
 * ==============================================================================
 
 .param vcm  = 1.2
 .param iref = 1u
+
+* The decisions hang on tens of uV at a 1.2 V common mode, far below the
+* default tolerance of about 1 mV there
+.option reltol=1e-5 vntol=1e-8
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -19,13 +23,15 @@ vicore vcore vcore_cmp 0
 * ------------------------------------------------------------------------------
 * Clock and enable through level shifters
 * ------------------------------------------------------------------------------
-* Rising clock edges fall at 0.5 us plus whole microseconds. The enable is
-* dropped at 60.55 us and raised again at 66.55 us, just after an edge.
+* Rising clock edges come at 0.5 us plus whole microseconds. The enable starts
+* low, so the run begins from a comparator that has been off for good. It
+* rises at 2.55 us, falls at 82.55 us and rises again at 88.55 us, each time
+* just after a rising edge, as the trim search drives it.
 vclk   clk_drive 0 pulse(0 {vcore} 0.5u 1n 1n 499n 1u)
 rclk   clk_drive clk_core 1k
 xlsclk vin vcore 0 clk_core clk clkb isagate_level_shifter
 
-ven    en_drive 0 pwl(0 {vcore} 60.55u {vcore} 60.551u 0 66.55u 0 66.551u {vcore})
+ven    en_drive 0 pwl(0 0 2.55u 0 2.551u {vcore} 82.55u {vcore} 82.551u 0 88.55u 0 88.551u {vcore})
 ren    en_drive en_core 1k
 xlsen  vin vcore 0 en_core en enb isagate_level_shifter
 
@@ -45,20 +51,21 @@ cwib   ib     0 5f
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* The difference inp - inm steps every 5 us, 50 ns after a clock edge, through
-* +50, -0.5, +0.5, -50, +0.5, -0.5, +50, -2.4, +2.4, -50, +2.4, -2.4 mV, so
-* every small step follows a large or small one of the other sign. It is
-* +0.5 mV while disabled, -2 mV from 69.55 us, and ramps from 72.55 us to
-* +2 mV at 112.55 us for the offset.
+* The difference inp - inm is -0.5 mV through the first wake-up. From 22.55 us
+* it steps every 5 us, 50 ns after a clock edge, through +50, -0.5, +0.5, -50,
+* +0.5, -0.5, +50, -2.4, +2.4, -50, +2.4, -2.4 mV, so every small step follows
+* a large or small one of the other sign. It is +0.5 mV while disabled and
+* through the second wake-up, -1.5 mV from 91.55 us, and ramps from 94.55 us
+* to +1.5 mV at 154.55 us for the offset.
 vdiff  diff 0 pwl(
-+ 0       50m     5.55u   50m     5.56u   -0.5m   10.55u  -0.5m
-+ 10.56u  0.5m    15.55u  0.5m    15.56u  -50m    20.55u  -50m
-+ 20.56u  0.5m    25.55u  0.5m    25.56u  -0.5m   30.55u  -0.5m
-+ 30.56u  50m     35.55u  50m     35.56u  -2.4m   40.55u  -2.4m
-+ 40.56u  2.4m    45.55u  2.4m    45.56u  -50m    50.55u  -50m
-+ 50.56u  2.4m    55.55u  2.4m    55.56u  -2.4m   60.55u  -2.4m
-+ 60.56u  0.5m    69.55u  0.5m    69.56u  -2m     72.55u  -2m
-+ 112.55u 2m)
++ 0       -0.5m   22.55u  -0.5m   22.56u  50m     27.55u  50m
++ 27.56u  -0.5m   32.55u  -0.5m   32.56u  0.5m    37.55u  0.5m
++ 37.56u  -50m    42.55u  -50m    42.56u  0.5m    47.55u  0.5m
++ 47.56u  -0.5m   52.55u  -0.5m   52.56u  50m     57.55u  50m
++ 57.56u  -2.4m   62.55u  -2.4m   62.56u  2.4m    67.55u  2.4m
++ 67.56u  -50m    72.55u  -50m    72.56u  2.4m    77.55u  2.4m
++ 77.56u  -2.4m   82.55u  -2.4m   82.56u  0.5m    91.55u  0.5m
++ 91.56u  -1.5m   94.55u  -1.5m   154.55u 1.5m)
 
 * Sense tap of the ladder and tester target, about the common mode
 bsrcp  srcp 0 v = {vcm} + 0.5*v(diff)
@@ -79,32 +86,49 @@ cout   out 0 5f
 * ------------------------------------------------------------------------------
 .control
 save out inp inm srcp srcm diff clk_core vcore vin i(vidd) i(vicore)
-tran 1n 113u 0 10n
+tran 1n 155u 0 10n
 
-let vc    = v(vcore)[0]
-let high  = 0.9 * vc
-let mid   = 0.5 * vc
-let low   = 0.1 * vc
-let kick  = abs(v(inp) - v(srcp))
+let vc        = v(vcore)[0]
+let high      = 0.9 * vc
+let mid       = 0.5 * vc
+let low       = 0.1 * vc
+let kick      = abs(v(inp) - v(srcp))
 let kick_diff = abs(v(inp) - v(inm) - v(srcp) + v(srcm))
-let vd    = v(inp) - v(inm)
+let vd        = v(inp) - v(inm)
+
+* Wake-up from off, to the first edge from which every decision is low
+* (20 when none is)
+let wake_us = 20
+let n = 22
+while n > 2
+  let t_valid = 0.5e-6 + n * 1e-6 + 200e-9
+  let t_end   = t_valid + 790e-9
+  meas tran wake_max max v(out) from=$&t_valid to=$&t_end
+  if wake_max > low
+    let n = 0
+  else
+    let wake_us = (t_valid - 2.55e-6) * 1e6
+  end
+  let n = n - 1
+end
 
 * Expected decision of each 5 us segment, and which ones are small
 compose expected values 1 0 1 0 1 0 1 0 1 0 1 0
 compose small    values 0 1 1 0 1 1 0 1 1 0 1 1
 
-* Decisions and hold, from the third edge of each segment on
-let decision_errors = 0
-let hold_errors     = 0
+* Decisions and hold, from the fourth edge of each segment on, when the
+* inputs have settled through 80 kOhm and the input pair's few pF
+let decision_errors  = 0
+let hold_errors      = 0
 let kickback_uv      = 0
 let kickback_peak_uv = 0
 let kickback_end_uv  = 0
 let kickback_diff_uv = 0
 let k = 0
 while k < 12
-  let j = 3
+  let j = 4
   while j <= 5
-    let t_edge  = 0.5e-6 + (5 * k + j) * 1e-6
+    let t_edge  = 22.5e-6 + (5 * k + j) * 1e-6
     let t_valid = t_edge + 200e-9
     let t_end   = t_edge + 990e-9
     meas tran out_min min v(out) from=$&t_valid to=$&t_end
@@ -113,6 +137,7 @@ while k < 12
     if expected[k] > 0
       if out_valid < high
         let decision_errors = decision_errors + 1
+        echo "wrong decision at the edge of $&t_edge s"
       end
       if out_min < high
         let hold_errors = hold_errors + 1
@@ -120,14 +145,15 @@ while k < 12
     else
       if out_valid > low
         let decision_errors = decision_errors + 1
+        echo "wrong decision at the edge of $&t_edge s"
       end
       if out_max > low
         let hold_errors = hold_errors + 1
       end
     end
 
-    * kickback at the small inputs, settled and clear of the next step
-    if (small[k] > 0) & (j < 5)
+    * kickback at the small inputs, clear of the next step
+    if (small[k] > 0) & (j = 4)
       let t_after = t_edge + 20e-9
       meas tran kick_edge max kick from=$&t_edge to=$&t_after
       meas tran kick_peak max kick from=$&t_edge to=$&t_end
@@ -143,11 +169,11 @@ while k < 12
   let k = k + 1
 end
 
-* Resolve time, at every edge where out changes
+* Resolve time, from the core clock edge, at every edge where out changes
 let resolve_ns = 0
 let flips = 0
-let n = 1
-while n < 61
+let n = 23
+while n < 83
   let t_edge   = 0.5e-6 + n * 1e-6
   let t_before = t_edge - 5e-9
   let t_end    = t_edge + 990e-9
@@ -161,45 +187,52 @@ while n < 61
     else
       meas tran t_out when v(out)=$&low fall=1 from=$&t_before to=$&t_end
     end
-    if (t_out - t_clk) * 1e9 > resolve_ns
-      let resolve_ns = (t_out - t_clk) * 1e9
-    end
+    let resolve_ns = max(resolve_ns, (t_out - t_clk) * 1e9)
   end
   let n = n + 1
 end
 
-* Wake-up, first decision after the enable rises at 66.55 us
-meas tran t_wake when v(out)=$&high rise=1 from=66.55u to=69.5u
-let wake_us = (t_wake - 66.55e-6) * 1e6
-meas tran wake_min min v(out) from=68.7u to=69.49u
+* Held low while disabled, and through the enable between two edges
+meas tran off_max max v(out) from=82.7u to=89.49u
+if off_max > low
+  let hold_errors = hold_errors + 1
+end
+
+* Wake-up after 6 us off, first decision after the enable at 88.55 us
+meas tran t_wake when v(out)=$&high rise=1 from=88.55u to=91.5u
+let wake_short_us = (t_wake - 88.55e-6) * 1e6
+meas tran wake_min min v(out) from=90.7u to=91.49u
 if wake_min < high
   let decision_errors = decision_errors + 1
+  echo "wrong decision after the short wake-up"
 end
 
 * Offset, from the edge at which the ramp first turns out high
-meas tran ramp_low find v(out) at=72.7u
+meas tran ramp_low find v(out) at=94.7u
 if ramp_low > low
   let decision_errors = decision_errors + 1
+  echo "wrong decision at the start of the offset ramp"
 end
-meas tran t_trip when v(out)=$&mid rise=1 from=72.7u to=113u
+meas tran t_trip when v(out)=$&mid rise=1 from=94.7u to=155u
 let t_trip_edge = 0.5e-6 + floor((t_trip - 0.5e-6) * 1e6) * 1e-6
-let t_last_low  = t_trip_edge - 1e-6
 let t_sample    = t_trip_edge - 2e-9
-let t_sample_lo = t_last_low - 2e-9
+let t_sample_lo = t_trip_edge - 1e-6 - 2e-9
 meas tran vd_trip find vd at=$&t_sample
 meas tran vd_below find vd at=$&t_sample_lo
 let offset_mv = 0.5 * (vd_trip + vd_below) * 1e3
 
 * Supply currents, enabled over three whole periods, disabled over four
-meas tran i_on avg i(vidd) from=11.5u to=14.5u
-meas tran i_on_core avg i(vicore) from=11.5u to=14.5u
-meas tran i_off avg i(vidd) from=62.5u to=66.5u
-meas tran i_off_core avg i(vicore) from=62.5u to=66.5u
+meas tran i_on avg i(vidd) from=33.5u to=36.5u
+meas tran i_on_core avg i(vicore) from=33.5u to=36.5u
+meas tran i_off avg i(vidd) from=84.5u to=88.5u
+meas tran i_off_core avg i(vicore) from=84.5u to=88.5u
 let idd_on_ua  = (i_on + i_on_core) * 1e6
 let idd_off_na = (i_off + i_off_core) * 1e9
 
-print decision_errors hold_errors flips resolve_ns wake_us offset_mv
-print kickback_uv kickback_diff_uv kickback_peak_uv kickback_end_uv idd_on_ua idd_off_na
+print decision_errors hold_errors flips resolve_ns offset_mv
+print wake_us wake_short_us
+print kickback_uv kickback_diff_uv kickback_peak_uv kickback_end_uv
+print idd_on_ua idd_off_na
 .endc
 
 .end

@@ -23,6 +23,7 @@ TRIM_LOAD = 10e-3
 SUPPLIES = (3.0, 5.0, 5.5)
 TEMPERATURES = (-40, 27, 125)
 LOADS = (0.0, 10e-3, 50e-3)
+LOAD_STEP = 10e-3
 NOMINAL = 1.8
 BITS = 5
 
@@ -147,9 +148,9 @@ def deck(root, header, netlist, vcore):
     search.append("  let trial = result + weight")
     search.append("  alterparam code = $&trial")
     search.append("  reset")
-    search.append("  tran 5n 4.2u")
-    search.append("  meas tran cmp_final find v(cmp_out) at=4.1u")
-    search.append(f"  let above = cmp_final > {vcore / 2}")
+    search.append("  tran 5n 2u")
+    search.append("  meas tran cmp_final find v(cmp_out) at=1.9u")
+    search.append(f"  let above = cmp_final gt {vcore / 2}")
     search.append("  echo decision code = $&trial cmp = $&above")
     search.append("  if above = 0")
     search.append("    let result = trial")
@@ -159,16 +160,17 @@ def deck(root, header, netlist, vcore):
     search.append("alterparam code = $&result")
     search.append("alterparam enable = 0")
     for vdd in SUPPLIES:
+        search.append(f"alterparam vin_dc = {vdd}")
         for temp in TEMPERATURES:
+            # reset restores the header's temperature, so set it afterwards
+            search.append("reset")
+            search.append(f"set temp = {temp}")
+            search.append(f"dc ILOAD 0 {max(LOADS)} {LOAD_STEP}")
             for load in LOADS:
-                search.append(f"alterparam vin_dc = {vdd}")
-                search.append(f"alterparam iload_dc = {load}")
-                search.append(f"option temp = {temp}")
-                search.append("reset")
-                search.append("op")
-                search.append("let vout_now = v(vout)")
-                search.append("let vea_now = v(xdut.xreg.xcore.vea)")
-                search.append("let gate_now = v(xdut.xreg.gate)")
+                index = round(load / LOAD_STEP)
+                search.append(f"let vout_now = v(vout)[{index}]")
+                search.append(f"let vea_now = v(xdut.xreg.xcore.vea)[{index}]")
+                search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
                 search.append(
                     f"echo check vdd = {vdd} temp = {temp} iload = {load}"
                     " vout = $&vout_now vea = $&vea_now gate = $&gate_now"
@@ -217,7 +219,7 @@ XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp
 CCMPOUT cmp_out 0 5f
 
 .control
-option temp = {TRIM_TEMP}
+set temp = {TRIM_TEMP}
 {control}
 .endc
 .end
