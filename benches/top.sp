@@ -56,14 +56,14 @@ tran 20n 420u
 
 let code = (v(trim4_s)*16 + v(trim3_s)*8 + v(trim2_s)*4 + v(trim1_s)*2 + v(trim0_s))/$&vcore_c
 let done_level = v(done)/$&vcore_c
-meas tran done_us when done_level=0.5 rise=1
+meas tran done_time when done_level=0.5 rise=1
 meas tran final_code find code at=335u
 meas tran vout_10mA avg v(vout) from=320u to=335u
 meas tran vout_50mA avg v(vout) from=400u to=420u
 meas tran vout_peak_v max v(vout)
 let error_pct = abs(vout_50mA/1.8 - 1)*100
 let error_10mA_pct = abs(vout_10mA/1.8 - 1)*100
-let done_us = done_us*1e6
+let done_us = done_time*1e6
 print final_code done_us error_10mA_pct
 print error_pct
 .endc
