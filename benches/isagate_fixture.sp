@@ -45,3 +45,8 @@ XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp
 
 * logic input on the comparator output
 CCMPOUT cmp_out 0 5f
+
+* The operating point can settle with the pass device off and the output
+* floating near its target, so start the solver from the regulated state.
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
+.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.xreg.xcore.vea)={vdd-1.9}

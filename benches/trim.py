@@ -218,6 +218,10 @@ RTGT    vtgt_s   vtgt    10k
 XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out isagate_top
 CCMPOUT cmp_out 0 5f
 
+* start the solver from the regulated state, as the testbench fixture does
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
+.nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.xreg.xcore.vea)={{vin_dc-1.9}}
+
 .control
 set temp = {TRIM_TEMP}
 {control}

@@ -56,12 +56,12 @@ xnr   run  st   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 
 * Supply monitor
 * ------------------------------------------------------------------------------
 * vy falls once VIN exceeds Vsg(xmd1) + I*R + Vgs(xmd5). The PTAT drop across
-* xrd1 and xrd2 offsets the falling Vsg and Vgs. xmh shorts xrd2 while ok is
-* high, which lowers the falling threshold by about 0.2 V.
+* xrd1 and xrd2 offsets the falling Vsg and Vgs. The monitor has no
+* hysteresis, because a latch fed back from ok gave the whole regulator two
+* DC solutions near the threshold and stalled its operating point.
 xmd1  d1   d1   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=7    l=1  nf=1 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ one Vsg of the threshold
 xrd1  d1   hys  gnd       sky130_fd_pr__res_high_po w=0.35 l=1350                                    $ 1.35 MOhm, with xrd2 the rising threshold near 2.5 V
-xrd2  hys  vx   gnd       sky130_fd_pr__res_high_po w=0.35 l=300                                     $ 0.3 MOhm of hysteresis
-xmh   hys  ok   vx   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6  $ on-resistance far below xrd2
+xrd2  hys  vx   gnd       sky130_fd_pr__res_high_po w=0.35 l=300                                     $ 0.3 MOhm, rest of the threshold divider
 xmd3  vx   nb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=21   l=2  nf=3 ad=6.1  as=6.1  pd=43.7 ps=43.7 $ half of xmn1, 0.5 uA
 xmd4  vy   pd   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ 40 nA trip current
 xmd5  vy   vx   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=7    l=2  nf=1 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ one Vgs of the threshold
@@ -77,7 +77,6 @@ xpg   guard vx    vin   vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1   nf=1 ad=0.
 xpd   ready pd    guard vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16  nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 20 nA, ok 16 to 24 us after the core starts
 xnd   ready st    gnd   gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ clears ready while st is high
 xcd   ready gnd   sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                $ 0.5 pF of delay
-xpk   ready ready_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ keeper, snaps the slow edge of ready
 xi1p  ready_n ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, limits the crossing current
 xi1n  ready_n ready gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, limits the crossing current
 xo1p  nor1  st    vin   vin sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ NOR of three, pull-up stack
