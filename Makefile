@@ -6,7 +6,7 @@ CORNER  ?= tt
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all rtl ladder top test signoff sim clean
+.PHONY: all rtl ladder top test signoff sim clean trim-codes
 
 all: rtl
 
@@ -55,3 +55,12 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Trim search on transistors with targets whose ideal codes are 0, 12, 20, 31
+# ------------------------------------------------------------------------------
+# The targets sit half a step above the sense tap at each code, taken from
+# the untrimmed output at tt and 10 mA (1.8056 V at code 16).
+trim-codes: rtl
+	signoff sim $(CONFIG) top --corner tt --out $(BUILD)/signoff/trim_codes \
+	    --at vtarget=1.12910,1.18687,1.22540,1.27836

@@ -12,6 +12,7 @@
 
 .param cout = 1u
 .param esr  = 0.05
+.param vtarget = 1.2024
 
 * supplies and load: 10 mA while trimming, then 50 mA
 VIN    vin   0 PWL(0 0 20u {vdd})
@@ -22,7 +23,7 @@ RESR   vesr  0 {esr}
 
 * reference and tester target
 VREF   vref_s 0 1.2
-VTGT   vtgt_s 0 1.2024
+VTGT   vtgt_s 0 {vtarget}
 RREF   vref_s vref 10k
 RTGT   vtgt_s vtgt 10k
 
