@@ -5,17 +5,19 @@
 
 .include $ROOT/benches/isagate_fixture.sp
 
-* supply ramp, no load
-VIN    vin 0 PWL(0 0 10u {vdd})
+* The transient starts from the regulated operating point. A ramp from 0 V
+* leaves the output above its target after the power-up overshoot, with the
+* pass device off, for the milliseconds that the ladder needs to discharge it.
+VIN    vin 0 {vdd}
 COUT   vout vesr 1u
 RESR   vesr 0 0.05
 
 .control
 save vin vout i(VIN)
-tran 50n 400u
-meas tran iq_supply avg i(VIN) from=360u to=400u
+tran 50n 100u
+meas tran iq_supply avg i(VIN) from=60u to=100u
 let iq_ua = -iq_supply*1e6
-meas tran vout_v avg v(vout) from=360u to=400u
+meas tran vout_v avg v(vout) from=60u to=100u
 print iq_ua
 .endc
 

@@ -111,6 +111,10 @@ xsb2  decb dec  sb   vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58 
 xsb3  decb s1   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ copy of xsa3
 xsb4  decb dec  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ copy of xsa4
 
+* Cleared while disabled, so out rests low and the latch never powers up
+* balanced, where both NOR gates would draw a few hundred uA.
+xsr   dec  enb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ beats the series PMOS pair of xsa1 and xsa2
+
 * ------------------------------------------------------------------------------
 * Output to VCORE
 * ------------------------------------------------------------------------------
