@@ -53,7 +53,8 @@ let loop_ph = 180/pi*cph(loop)
 let wrap = 360*floor((loop_ph[0] + 180)/360)
 let loop_ph = loop_ph - wrap
 wrdata loop.txt loop_db loop_ph
-echo "points = $&length(loop_db)"
+let points = length(loop_db)
+print points
 .endc
 
 .end

@@ -18,7 +18,8 @@ RESR   vesr 0 {esr}
 save vin vout xdut.xreg.gate
 tran 20n 80u
 wrdata powerup.txt v(vin) v(vout) v(xdut.xreg.gate)
-echo "points = $&length(time)"
+let points = length(time)
+print points
 .endc
 
 .end

@@ -1,0 +1,174 @@
+Isagate design review
+=====================
+
+1. Scope
+--------
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the specification and the plan. They worked concrete cases through it at the
+worst corner and reported the faults listed in section 2. A second reading of
+the plan and the specification raised the three cases of section 3. Every fix
+is in the first-cut circuit, and each case names the run that now covers it.
+
+Unless a row says otherwise, the figures come from ``signoff run
+signoff/isagate.toml`` on commit 17623c5 (2026-12-24, 563 s wall on 8 cores),
+on schematics with junction areas and estimated wire loads, at the four locked
+corners tt, ss_cold (3.0 V, -40 C), ff_cold (5.5 V, -40 C) and ff_hot (5.5 V,
+125 C). Nothing is drawn or extracted yet.
+
+2. Findings on the first plan
+-----------------------------
+
+The table below lists each finding, its failing case, its severity, the fix
+and the run that covers it, with the figure that run measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - R1
+     - Follower at ff_cold, 50 mA, 0.7 uF, 100 mOhm. A 0.2 pF parasitic at V1
+       with R1 = 87 kOhm turns the gate pole into a pair at 15 MHz with
+       damping 0.3.
+     - serious
+     - R1 about 50 kOhm, C1 5 pF, M1 40/0.5 um, V1 parasitic kept small.
+     - buffer testbench, follower driven by the real amplifier: pair at 26 to
+       33 MHz, damping 0.97 to 1.01, V1 pole 49 to 65 MHz, V1 parasitic 57 to
+       61 fF, c1_margin 4.7 to 6.0, c1_over_cp 77 to 91.
+   * - R2
+     - EA output node loaded by the Miller capacitance of a wide M1, and a
+       slow fb node, each near the crossover.
+     - serious
+     - M1 40 um wide, compensated divider with 1 MOhm feed, 4/0.5 um tree
+       switches.
+     - stability testbench: EA output pole 8.5 to 12.8 MHz, fb-node lag at
+       the crossover 4.3 degrees at most, worst phase margin 49.2 degrees.
+   * - R3
+     - With 100 mOhm ESR at 50 mA the loop gain flattens above 1 and the
+       crossover moves to 13 to 18 MHz.
+     - serious
+     - Two VIN-referred Rz-Cz sections cut the EA gain near crossover to about
+       25 while keeping the DC gain.
+     - stability testbench, 6 loads, 2 capacitors, 2 ESR values, 4 corners:
+       crossover 1.6 kHz (0 mA) to 2.2 MHz (ff_cold, 50 mA), EA gain at the
+       crossover 21.5 to 26.2 at 50 mA, gate pole at least 8.6 times the
+       crossover.
+   * - R4
+     - Headroom at ss_cold, 3.0 V, 50 mA: the gate cannot go low enough for a
+       6 mm pass device.
+     - serious
+     - 10 mm pass device, EA output floor near 0.25 V, M1 at 5 uA.
+     - untrimmed testbench at ss_cold: vea 0.522 V and gate 1.622 V at 50 mA,
+       output 1.803 V. The loadreg testbench at ss_cold, 3.0 V, -40 C shows
+       the same vea and gate.
+   * - R5
+     - Power-up at ff_cold, no load, 0.7 uF, 10 us ramp to 5.5 V. The gate is
+       lifted too slowly and VOUT overshoots by more than 1 V.
+     - serious
+     - Class-AB pull-up, gate clamp at VIN - 1.8 V, vea clamp near VIN - 2.8 V,
+       gate held at VIN until the bias is up. The first cut still reached
+       1.978 V and needed a slew boost in the EA (note
+       ``failure_power_up_overshoot.rst``).
+     - startup testbench, both ramps, 0.7 and 1.3 uF, four corners: VOUT
+       peak 1.835 to 1.900 V against the project row of 1.98 V.
+   * - R6
+     - Trim at tt, 5 mA, 1.3 uF: large upward trials saturate the EA, and a
+       trial of 8 codes needs 15 us of a 16 us settle.
+     - serious
+     - Code walked one step a clock, settle count 32, trim at 10 mA.
+     - ``tests/rtl/tb_trim_codes.sv`` in ``make test``: ideal codes 0, 12, 16,
+       20 and 31 and a restart from 31 to 5 all end on the ideal code against
+       an output that settles with an eight-clock time constant (with a settle
+       count of 4 it misses four of them). ``make trim-codes`` on transistors
+       at tt: targets for codes 0, 12, 20 and 31 ended on 0, 12, 20 and 31.
+       The top testbench at the tt target ended on code 15.
+   * - R7
+     - Accuracy at ss, trimmed at 27 C and 5.0 V, then checked at 3.0 V,
+       -40 C and 50 mA: -1.1% to -1.3%.
+     - serious
+     - DC gain near 250, replica of the gate drive in the EA load, sense
+       divider sized for 0.03% mismatch.
+     - trim testbench: worst error 0.25% (ss_cold, at 3.0 V, -40 C, 50 mA),
+       0.48% over 8 mismatch samples, smallest VIN - vea 0.87 V. The EA DC
+       gain in the loop is 194 to 234, under the budget's 250; the error
+       stays within a quarter of the limit.
+   * - R8
+     - A trim search in transient at every corner and sample takes about 38
+       minutes on 8 cores.
+     - serious
+     - The trim testbench takes each decision from an operating point and a
+       2 us comparator transient, and only the top testbench runs the whole
+       search.
+     - Whole ``signoff run``: 563 s wall on 8 cores. The trim testbench takes
+       about 3 minutes a run.
+   * - R9
+     - Equal ladder segments give steps of 0.39% to 0.44%.
+     - minor
+     - Taps at (2/3)/(1 + 0.004(k - 16)), lengths solved by
+       ``design/gen_ladder.py``.
+     - ladder testbench: all 31 steps between 0.398% and 0.403% at the four
+       corners (project rows ladder_step_min and ladder_step_max).
+
+3. Second review of the plan
+----------------------------
+
+The three cases below came from a second reading of the plan. Each was run
+on the first-cut circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - #
+     - Case
+     - Outcome
+     - Covering run and figure
+   * - 1
+     - At power-up the follower winds up behind the gate clamp, and VOUT
+       overshoots far above 1.98 V.
+     - Held for the plan and fixed. The vea clamp near VIN - 2.8 V keeps M1
+       from overdriving V1, and the EA slew boost lifts vea once fb passes
+       ref.
+     - Project row vout_peak: 1.900 V at most (ff_cold, 0.7 uF, 10 us ramp,
+       no load), over both ramps and both capacitor values at four corners.
+   * - 2
+     - Level shifters are never switched at 5.5 V with VCORE at 1.62 V on
+       slow, cold silicon.
+     - Did not hold for the circuit. The long, narrow cross-coupled pull-ups
+       leave the pull-downs ahead at every corner.
+     - Project row level_shifter_delay, a transient that toggles both ways
+       at 3.0 and 5.5 V at every corner: 6.0 ns at most. ``signoff sim`` at
+       ss_cold with VIN 5.5 V and VCORE 1.62 V gives 3.5 ns.
+   * - 3
+     - The search clock has no stated rate, and the settle count of 32 fails
+       at 10 MHz.
+     - Held for the plan and fixed in the port table. The search clock and
+       CMP_CLK are the same clock, at 1 MHz and no faster.
+     - README port table. The R6 test shows the failure mode when the settle
+       time is too short against the output's time constant.
+
+4. Changes to the plan found by simulation
+------------------------------------------
+
+Four departures from the plan came out of the first simulations. Each has a
+note in doc/ with its cause and fix.
+
+* The EA's folding transistors sat in triode and the gain was a third of the
+  plan (``failure_ea_folding_node.rst``).
+* The replica sits in series with Ro_p, and a constant source feeds the
+  output, because the plan's replica across a matched resistor needs headroom
+  below the zero-error level that 3.0 V at ss_cold does not leave. At light
+  load the replica branch then starved the output cascode, and the phase
+  margin fell to 31 degrees until the source and a diode bias sink were added
+  (``failure_ea_light_load.rst``).
+* The power-up overshoot needed the EA slew boost and a smaller comparator
+  input pair (``failure_power_up_overshoot.rst``).
+* The whole regulator's operating point did not converge while the bias
+  monitor had hysteresis and a keeper, and a disabled comparator could power
+  up with its hold latch balanced and 300 uA flowing
+  (``failure_operating_point.rst``).
