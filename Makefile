@@ -76,10 +76,9 @@ $(VENV)/bin/matplotlib-stamp: $(VENV)/bin/pytest
 	touch $@
 
 plots: $(VENV)/bin/matplotlib-stamp
-	signoff sim doc/plots/plots.toml loop --corner tt --out $(BUILD)/signoff/plots_loop \
+	signoff sim $(CONFIG) stability --corner tt --out $(BUILD)/signoff/plots_loop \
 	    --at iload=0,1e-3,5e-2 --at cout=0.7e-6 --at esr=0.01
-	signoff sim doc/plots/plots.toml powerup --corner tt --out $(BUILD)/signoff/plots_powerup
-	mkdir -p $(BUILD)/plots && rm -rf $(BUILD)/plots/*
-	cp -r $(BUILD)/signoff/plots_loop/spec/loop $(BUILD)/plots/loop
-	cp -r $(BUILD)/signoff/plots_powerup/spec/powerup $(BUILD)/plots/powerup
-	$(VENV)/bin/python doc/plots/plot.py $(BUILD)/plots
+	signoff sim $(CONFIG) startup --corner tt --out $(BUILD)/signoff/plots_powerup \
+	    --at tramp=1e-5 --at cout=0.7e-6
+	$(VENV)/bin/python doc/plots/plot.py $(BUILD)/signoff/plots_loop/spec/stability \
+	    $(BUILD)/signoff/plots_powerup/spec/startup

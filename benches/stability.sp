@@ -85,6 +85,10 @@ let fb_phase = 180/pi*cph(v(tap)/v(vout))
 meas ac fb_lag_deg find fb_phase at=crossover
 
 print pm_min_deg gate_pole_ratio crossover ea_gain_cross
+
+* loop gain for the datasheet plot
+let loop_db = db(loop)
+wrdata loop.txt loop_db loop_ph
 .endc
 
 .end

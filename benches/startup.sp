@@ -37,6 +37,9 @@ meas tran vout_last when vout_error=0.01 cross=last
 let vout_settle_us = max(vout_last - ramp_end, 0)*1e6
 
 print settle_us vout_settle_us
+
+* waveforms for the datasheet plot
+wrdata powerup.txt v(vin) v(vout) v(xdut.xreg.gate)
 .endc
 
 .end

@@ -155,8 +155,8 @@ on the first-cut circuit.
 4. Changes to the plan found by simulation
 ------------------------------------------
 
-Four departures from the plan came out of the first simulations. Each has a
-note in doc/ with its cause and fix.
+Four departures from the plan came out of the first simulations. Each has
+notes in doc/ with the cause and fix.
 
 * The EA's folding transistors sat in triode and the gain was a third of the
   plan (``failure_ea_folding_node.rst``).
@@ -167,7 +167,8 @@ note in doc/ with its cause and fix.
   margin fell to 31 degrees until the source and a diode bias sink were added
   (``failure_ea_light_load.rst``).
 * The power-up overshoot needed the EA slew boost and a smaller comparator
-  input pair (``failure_power_up_overshoot.rst``).
+  input pair (``failure_power_up_overshoot.rst``), and the smaller pair then
+  needed a faster common-mode node (``failure_comparator_wake.rst``).
 * The whole regulator's operating point did not converge while the bias
   monitor had hysteresis and a keeper, and a disabled comparator could power
   up with its hold latch balanced and 300 uA flowing

@@ -2,7 +2,8 @@
 # ==============================================================================
 # plot.py                            Datasheet plots from the plot testbenches
 # ==============================================================================
-"""Reads the wrdata files of doc/plots/*.sp and writes the PNG plots."""
+"""Reads the loop gain and power-up waveforms that the stability and start-up
+testbenches write, and draws the PNG plots beside this script."""
 
 import sys
 from pathlib import Path
@@ -47,11 +48,12 @@ def loop_plot(folders, target):
 
 def powerup_plot(folder, target):
     time, vin, _, vout, _, gate = columns(folder / "powerup.txt", 3)
+    shown = [index for index, value in enumerate(time) if value <= 80e-6]
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    micro = [value * 1e6 for value in time]
-    axis.plot(micro, vin, label="VIN")
-    axis.plot(micro, gate, label="pass gate")
-    axis.plot(micro, vout, label="VOUT")
+    micro = [time[index] * 1e6 for index in shown]
+    axis.plot(micro, [vin[index] for index in shown], label="VIN")
+    axis.plot(micro, [gate[index] for index in shown], label="pass gate")
+    axis.plot(micro, [vout[index] for index in shown], label="VOUT")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
@@ -60,15 +62,15 @@ def powerup_plot(folder, target):
     figure.savefig(target, dpi=90)
 
 
-def main(runs):
-    runs = Path(runs)
-    loop_folders = sorted((runs / "loop").glob("tt_*"))
-    if not loop_folders:
-        raise SystemExit(f"no loop runs under {runs}")
+def main(stability_runs, startup_runs):
+    loop_folders = sorted(Path(stability_runs).glob("tt_*"))
+    powerup_folders = sorted(Path(startup_runs).glob("tt_*"))
+    if not loop_folders or len(powerup_folders) != 1:
+        raise SystemExit(f"expected loop runs in {stability_runs} and one power-up run in {startup_runs}")
     labels = [(folder.name.replace("tt_", "").replace("_", " "), folder) for folder in loop_folders]
     loop_plot(labels, HERE / "loop_gain_tt.png")
-    powerup_plot(runs / "powerup" / "tt", HERE / "powerup_tt.png")
+    powerup_plot(powerup_folders[0], HERE / "powerup_tt.png")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], sys.argv[2])
