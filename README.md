@@ -97,8 +97,8 @@ from `make plots` (`doc/plots/plot.py`).
 The project is judged by `signoff`, a sign-off command installed on the
 machine, which this project needs. Only its last line SIGNOFF PASS means
 signed off. The sign-off run above took 563 s of wall time on 8 cores. The
-whole of `.ci/run` on a clean clone of commit a32fedb (packages, tests and
-sign-off, same figures) took 564 s and ended SIGNOFF OPEN.
+whole of `.ci/run` on a clean clone of commit ca6dbe2 (packages, tests and
+sign-off, same figures) took 502 s and ended SIGNOFF OPEN.
 Every transistor row of the specification is met at the four corners. The
 rows and parts not built yet (the real-number model, the logic's own bench
 and reset test, its flow, the drawn core and the planted faults) are listed
