@@ -55,6 +55,8 @@ ITV    0     xreg.xcore.xbuf.v1 dc 0 ac 0
 * and its -3 dB frequency is printed as a check on the pair.
 
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 op
 let vea_v    = v(xreg.xcore.vea)
 let gate_v   = v(xreg.gate)

@@ -59,6 +59,8 @@ xmcmp 0     sense cmps vin sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 nf=8 ad=23.2 a
 * Code sweep
 * ------------------------------------------------------------------------------
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 save out fb sense i(vout)
 setplot const
 let ratio = vector(32)

@@ -10,6 +10,8 @@ ILOAD  vout 0 0
 COUT   vout 0 1u
 
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 save vin vout xdut.xreg.xcore.vea xdut.xreg.gate
 dc ILOAD 0 50m 50m
 let vout_0mA     = v(vout)[0]

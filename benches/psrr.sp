@@ -13,6 +13,8 @@ COUT   vout vesr {cout}
 RESR   vesr 0 0.05
 
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 save vout vin xdut.xreg.gate
 ac dec 20 100 100Meg
 let rejection = -db(v(vout)/v(vin))

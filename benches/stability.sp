@@ -44,6 +44,8 @@ XREG   vin 0 vout vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 VINJ   fb tap DC 0 AC 1
 
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 save vout tap fb xreg.xcore.vea xreg.gate
 op
 print v(vout) v(xreg.xcore.vea) v(xreg.gate)

@@ -30,13 +30,20 @@ meas tran bias_last when bias_error=0.05 cross=last
 let settle_us = max(bias_last - ramp_end, 0)*1e6
 
 * output peak and settling
+* The settling time is the last entry into 1.8 V +/- 1%. A run that ends
+* outside the band has no settling time and prints none.
 meas tran vout_peak_v max v(vout)
 meas tran vout_final avg v(vout) from=$&tail_start to=$&tstop
 let vout_error = abs(v(vout)/1.8 - 1)
-meas tran vout_last when vout_error=0.01 cross=last
-let vout_settle_us = max(vout_last - ramp_end, 0)*1e6
-
-print settle_us vout_settle_us
+let vout_end_error_pct = vout_error[length(vout_error) - 1]*100
+print settle_us vout_end_error_pct
+if vout_end_error_pct < 1
+  meas tran vout_last when vout_error=0.01 cross=last
+  let vout_settle_us = max(vout_last - ramp_end, 0)*1e6
+  print vout_settle_us
+else
+  echo VOUT ends outside 1.8 V +/- 1%, no settling time
+end
 
 * waveforms for the datasheet plot
 wrdata powerup.txt v(vin) v(vout) v(xdut.xreg.gate)

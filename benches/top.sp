@@ -52,7 +52,7 @@ XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp
 CCMPOUT cmp_out 0 5f
 
 .control
-save vin vout cmp_out done trim4_s trim3_s trim2_s trim1_s trim0_s
+save vin vout cmp_out done cmp_en_s trim4_s trim3_s trim2_s trim1_s trim0_s
 tran 20n 420u
 
 let code = (v(trim4_s)*16 + v(trim3_s)*8 + v(trim2_s)*4 + v(trim1_s)*2 + v(trim0_s))/$&vcore_c
@@ -66,6 +66,17 @@ let error_pct = abs(vout_50mA/1.8 - 1)*100
 let error_10mA_pct = abs(vout_10mA/1.8 - 1)*100
 let done_us = done_time*1e6
 print final_code done_us error_10mA_pct
+
+* VOUT from the comparator's enable to the first code step
+let en_level = v(cmp_en_s)/$&vcore_c
+let code_shift = abs(code - 16)
+meas tran enable_time when en_level=0.5 rise=1
+meas tran first_step_time when code_shift=0.5 rise=1 td=$&enable_time
+meas tran vout_at_enable find v(vout) at=$&enable_time
+meas tran vout_wake_high max v(vout) from=$&enable_time to=$&first_step_time
+meas tran vout_wake_low min v(vout) from=$&enable_time to=$&first_step_time
+let wake_shift_mv = max(vout_wake_high - vout_at_enable, vout_at_enable - vout_wake_low)*1000
+print wake_shift_mv
 print error_pct
 .endc
 

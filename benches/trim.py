@@ -23,7 +23,7 @@ TRIM_LOAD = 10e-3
 SUPPLIES = (3.0, 5.0, 5.5)
 TEMPERATURES = (-40, 27, 125)
 LOADS = (0.0, 10e-3, 50e-3)
-LOAD_STEP = 10e-3
+SUPPLY_STEP = 0.25
 NOMINAL = 1.8
 BITS = 5
 
@@ -38,6 +38,10 @@ CHECK = re.compile(
 
 class MeasureError(Exception):
     """The simulation output cannot be read as a complete trim run."""
+
+
+# ngspice's last resorts, which give a state that need not be a DC solution
+FALLBACK = re.compile(r"transient op started|could not be simulated|dc solution failed", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
@@ -59,6 +63,8 @@ def parse_log(text):
     checks = []
     for line in text.splitlines():
         stripped = line.strip()
+        if FALLBACK.search(stripped):
+            raise MeasureError(f"operating point not solved as DC: {stripped}")
         if stripped.startswith("decision"):
             match = DECISION.match(stripped)
             if not match:
@@ -159,22 +165,29 @@ def deck(root, header, netlist, vcore):
     search.append("end")
     search.append("alterparam code = $&result")
     search.append("alterparam enable = 0")
-    for vdd in SUPPLIES:
-        search.append(f"alterparam vin_dc = {vdd}")
-        for temp in TEMPERATURES:
-            # reset restores the header's temperature, so set it afterwards
-            search.append("reset")
-            search.append(f"set temp = {temp}")
-            search.append(f"dc ILOAD 0 {max(LOADS)} {LOAD_STEP}")
-            for load in LOADS:
-                index = round(load / LOAD_STEP)
-                search.append(f"let vout_now = v(vout)[{index}]")
-                search.append(f"let vea_now = v(xdut.xreg.xcore.vea)[{index}]")
-                search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
-                search.append(
-                    f"echo check vdd = {vdd} temp = {temp} iload = {load}"
-                    " vout = $&vout_now vea = $&vea_now gate = $&gate_now"
-                )
+
+    # Every check starts from the regulated state at the trim supply, where
+    # the nodesets fit, and reaches the other supplies by a DC sweep of VIN.
+    for temp in TEMPERATURES:
+        for load in LOADS:
+            for stop in (min(SUPPLIES), max(SUPPLIES)):
+                step = SUPPLY_STEP if stop > TRIM_VDD else -SUPPLY_STEP
+                # reset restores the header's temperature, so set it afterwards
+                search.append("reset")
+                search.append(f"set temp = {temp}")
+                search.append(f"alter ILOAD dc = {load}")
+                search.append(f"dc VIN {TRIM_VDD} {stop} {step}")
+                for vdd in SUPPLIES:
+                    index = round((vdd - TRIM_VDD) / step)
+                    if index < 0 or (vdd == TRIM_VDD and stop > TRIM_VDD):
+                        continue
+                    search.append(f"let vout_now = v(vout)[{index}]")
+                    search.append(f"let vea_now = v(xdut.xreg.xcore.vea)[{index}]")
+                    search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
+                    search.append(
+                        f"echo check vdd = {vdd} temp = {temp} iload = {load}"
+                        " vout = $&vout_now vea = $&vea_now gate = $&gate_now"
+                    )
 
     control = "\n".join(search)
     return f"""* trim search and accuracy check
@@ -223,6 +236,8 @@ CCMPOUT cmp_out 0 5f
 .nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.xreg.xcore.vea)={{vin_dc-1.9}}
 
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 set temp = {TRIM_TEMP}
 {control}
 .endc

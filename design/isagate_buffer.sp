@@ -2,7 +2,7 @@
 * isagate_buffer.sp                  Super source follower for the pass gate
 * ==============================================================================
 
-.subckt isagate_buffer vin gnd in gate ibn ibp ok
+.subckt isagate_buffer vin gnd in gate ibn ibp ok dis
 
 * ------------------------------------------------------------------------------
 * Bias mirrors
@@ -19,7 +19,10 @@ XMIR   flag ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2   nf=1 ad=1.16 
 XM1    v1   in   gate gate sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8  as=11.6 pd=21.2 ps=42.4  $ gm1 near 90 uS at 5 uA, Cgd small for the EA node
 XM2    gate v1   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8  as=11.6 pd=21.2 ps=42.4  $ gm2 near 0.2 mS at 15 uA, gate area kept low for Cp
 XR1    v1   v1c  gnd       sky130_fd_pr__res_high_po w=0.35 l=49.5                                       $ 50 kOhm, A2 = gm2*R1 near 10 with C1 margin near 5
-XC1    v1c  gnd            sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, about 7 times 4*C2/(A1*A2)
+XC1A   v1c  gnd            sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                           $ C1, 5 pF in four units, about 7 times 4*C2/(A1*A2)
+XC1B   v1c  gnd            sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1C   v1c  gnd            sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1D   v1c  gnd            sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * ------------------------------------------------------------------------------
 * Class-AB pull-up
@@ -30,6 +33,12 @@ XM6    sense v1   gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.73
 XMP6   sense sense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ mirror diode
 XMP7   flag  sense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ 2 uA against the 1 uA trip current
 XMPU   gate  flag  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8  l=1   nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 0.3 mA or more at 3.0 V lifts 12 pF at 20 V/us
+
+* dis follows the pull-up and turns on the output discharge while the loop
+* holds the pass device off. After power-up with no load nothing else but the
+* ladder's 5 uA would bring VOUT down from its overshoot.
+XMDP   dis   flag  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6   $ minimum inverter, no static current
+XMDN   dis   flag  gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6   $ minimum inverter, no static current
 
 * ------------------------------------------------------------------------------
 * Clamps
@@ -58,21 +67,5 @@ XMHI2  okb  ok   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 
 XMHG   gate ok   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ holds the pass off
 XMHE   in   ok   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6   $ outruns the EA sink current
 XMHV   v1   okb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6   $ empties C1 through R1, small for Cp
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CWV1    v1     gnd  5f
-CWV1C   v1c    gnd  3f
-CWSENSE sense  gnd  2f
-CWFLAG  flag   gnd  3f
-CWOKB   okb    gnd  2f
-CWGC    gc     gnd  2f
-CWVA    va     gnd  1f
-CWVB    vb     gnd  1f
-CWVQ    vq     gnd  1f
-CWVR    vr     gnd  1f
-CWIBN   ibn    gnd  3f
-CWIBP   ibp    gnd  3f
 
 .ends isagate_buffer

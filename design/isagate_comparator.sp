@@ -5,20 +5,30 @@
 .subckt isagate_comparator vin vcore gnd inp inm clk clkb en enb ib out
 
 * ------------------------------------------------------------------------------
-* Bias mirror and enable
+* Bias mirror
 * ------------------------------------------------------------------------------
-* The bias sink is cut off from pb while en is low, and pb is pulled to VIN,
-* so no branch of the comparator conducts even if ib falls to ground.
-xmbd  pb   pb   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ takes ib, small so that pb settles fast at wake-up
-xmbs  ib   enb  pb   vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ passes ib, drops a few mV
-xmbu  pb   en   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ holds the mirror off
-xmt   tail pb   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6   l=4  nf=3  ad=1.74 as=1.74 pd=13.7  ps=13.7  $ three times ib
+* The preamplifier stays biased while the comparator is disabled. Its 70/20 um
+* pair holds about 1 pC of channel charge, and building it at each enable
+* pulled the sense tap, which is the feedback tap at code 16, up by 70 mV. The
+* regulator then dropped 75 mV. Only the second stage and the latch are gated.
+xmbd  ib   ib   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ takes ib
+xmt   tail ib   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6   l=4  nf=3  ad=1.74 as=1.74 pd=13.7  ps=13.7  $ three times ib
 
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
-xmia  om   inp  tail tail sky130_fd_pr__pfet_g5v0d10v5 w=70  l=20 nf=4  ad=10.2 as=10.2 pd=75.2  ps=75.2  $ W*L for a pair sigma near 0.5 mV, gate small enough for the sense tap
+xmia  om   gp   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=70  l=20 nf=4  ad=10.2 as=10.2 pd=75.2  ps=75.2  $ W*L for a pair sigma near 0.5 mV, gate small enough for the sense tap
 xmib  op   inm  tail tail sky130_fd_pr__pfet_g5v0d10v5 w=70  l=20 nf=4  ad=10.2 as=10.2 pd=75.2  ps=75.2  $ copy of xmia
+
+* Input select
+* While disabled the pair sees inm on both gates, so the sense tap carries no
+* pair gate. At power-up that gate made the tap lag VOUT and added 45 mV to
+* the overshoot. At enable only the difference between sense and inm moves
+* charge onto the tap.
+xsin  inp  en   gp   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum pass gate, no DC current
+xsip  inp  enb  gp   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half
+xstn  inm  enb  gp   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks the gate on inm
+xstp  inm  en   gp   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half
 
 * Kickback reaches op and om through the second stage, and would otherwise
 * drag tail and both inputs with it, since the tail current source holds
@@ -43,7 +53,8 @@ xrcm  om   cm   gnd       sky130_fd_pr__res_high_po w=0.35 l=1000               
 * ------------------------------------------------------------------------------
 * Its fixed tail keeps the latch's kickback away from op and om, and so from
 * the inputs. Its own offset is divided by the gain of the first stage.
-xmt2  tail2 pb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ copy of ib
+xmt2  tail2s ib  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ copy of ib
+xmt2s tail2 enb tail2s vin sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ cuts the second stage while disabled
 xm2a  bm   op   tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=5.8  as=5.8  pd=41.2  ps=41.2   $ sigma(Vos) 1.9 mV, 0.1 mV at the input
 xm2b  bp   om   tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=5.8  as=5.8  pd=41.2  ps=41.2   $ copy of xm2a
 xctl2 tail2 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                      $ 0.5 pF, holds tail2 in the same way
@@ -124,8 +135,9 @@ xmon  out  decb gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cwpb   pb   gnd 3f
+cwtl2s tail2s gnd 1f
 cwtail tail gnd 5f
+cwgp   gp   gnd 2f
 cwop   op   gnd 5f
 cwom   om   gnd 5f
 cwcm   cm   gnd 3f

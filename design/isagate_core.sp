@@ -2,13 +2,12 @@
 * isagate_core.sp                    Error amplifier and gate buffer, drawn core
 * ==============================================================================
 
-.subckt isagate_core vin gnd ref fb gate ibn_ea ibp_ea ibn_buf ibp_buf ok
+.include isagate_ea.sp
+.include isagate_buffer.sp
 
-XEA   vin gnd ref fb vea ibn_ea ibp_ea       isagate_ea
-XBUF  vin gnd vea gate ibn_buf ibp_buf ok    isagate_buffer
+.subckt isagate_core vin gnd ref fb gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis
 
-* wire loads until drawn
-CWVEA   vea  gnd 5f
-CWGATE  gate gnd 20f
+XEA   vin gnd ref fb vea ibn_ea ibp_ea          isagate_ea
+XBUF  vin gnd vea gate ibn_buf ibp_buf ok dis   isagate_buffer
 
 .ends isagate_core

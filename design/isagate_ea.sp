@@ -60,25 +60,17 @@ XMBO   out  bd   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 nf=1  ad=1.16 a
 * Lead-lag sections
 * ------------------------------------------------------------------------------
 * Each section drops the load impedance by about three, so the gain near the
-* crossover is about 30 while the DC gain stays above 250.
-XRZ1   out  z1   vin       sky130_fd_pr__res_high_po w=0.35 l=859                                       $ 800 kOhm, zero near 30 kHz
-XCZ1   z1   vin            sky130_fd_pr__cap_mim_m3_1 w=57 l=57                                          $ 6.5 pF, pole near 10 kHz
-XRZ2   out  z2   vin       sky130_fd_pr__res_high_po w=0.35 l=286                                       $ 267 kOhm, zero near 300 kHz
-XCZ2   z2   vin            sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          $ 2 pF, pole near 100 kHz
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CWTAIL  tail  gnd  5f
-CWX     x     gnd  3f
-CWY     y     gnd  3f
-CWP     p     gnd  3f
-CWT1    t1    gnd  1f
-CWT2    t2    gnd  1f
-CWZ1    z1    gnd  2f
-CWZ2    z2    gnd  2f
-CWBD    bd    gnd  1f
-CWIBN   ibn   gnd  2f
-CWIBP   ibp   gnd  2f
+* crossover is about 25 while the DC gain stays above 200. The sections sit a
+* factor of 25 apart. With the first one near 10 kHz and the second near
+* 100 kHz their lags overlapped, and the phase margin fell to 49 degrees at
+* 50 to 200 uA, where the crossover passes 15 to 35 kHz.
+XRZ1   out  z1   vin       sky130_fd_pr__res_high_po w=0.35 l=859                                       $ 800 kOhm, zero near 24 kHz
+XCZ1A  z1   vin            sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                                      $ 8.1 pF in five units, pole near 8 kHz
+XCZ1B  z1   vin            sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCZ1C  z1   vin            sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCZ1D  z1   vin            sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCZ1E  z1   vin            sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XRZ2   out  z2   vin       sky130_fd_pr__res_high_po w=0.35 l=286                                       $ 267 kOhm, zero near 590 kHz
+XCZ2   z2   vin            sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6                                      $ 1 pF, pole near 200 kHz
 
 .ends isagate_ea

@@ -9,8 +9,8 @@
 + s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 
 XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok     isagate_bias
-XCORE  vin gnd ref fb gate ibn_ea ibp_ea ibn_buf ibp_buf ok isagate_core
-XPASS  vin gate vout                                        isagate_pass
+XCORE  vin gnd ref fb gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isagate_core
+XPASS  vin gnd gate dis vout                                    isagate_pass
 XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
 
 * wire loads
@@ -22,5 +22,6 @@ CWIPEA   ibp_ea  gnd 20f
 CWIBBUF  ibn_buf gnd 20f
 CWIPBUF  ibp_buf gnd 20f
 CWOK     ok      gnd 10f
+CWDIS    dis     gnd 10f
 
 .ends isagate_regulator

@@ -88,6 +88,21 @@ def test_garbled_line_fails():
         trim.parse_log(text)
 
 
+def test_transient_fallback_fails():
+    # the same part as trim_code11.log, with one check solved by ngspice's transient fallback
+    with pytest.raises(trim.MeasureError, match="not solved as DC"):
+        trim.parse_log((CASES / "trim_fallback.log").read_text())
+
+
+def test_failed_operating_point_fails():
+    text = (CASES / "trim_code11.log").read_text().replace(
+        "check vdd = 5.5 temp = 125 iload = 0.0",
+        "Error: The operating point could not be simulated successfully.\ncheck vdd = 5.5 temp = 125 iload = 0.0",
+    )
+    with pytest.raises(trim.MeasureError, match="not solved as DC"):
+        trim.parse_log(text)
+
+
 def test_out_of_order_trial_fails():
     with pytest.raises(trim.MeasureError, match="does not follow"):
         trim.search_code([(16, 1), (24, 0), (4, 1), (2, 1), (1, 1)])
