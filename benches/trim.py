@@ -23,7 +23,7 @@ TRIM_LOAD = 10e-3
 SUPPLIES = (3.0, 5.0, 5.5)
 TEMPERATURES = (-40, 27, 125)
 LOADS = (0.0, 10e-3, 50e-3)
-SUPPLY_STEP = 0.25
+SUPPLY_STEP = 0.05
 NOMINAL = 1.8
 BITS = 5
 
@@ -32,7 +32,7 @@ LEVELS = ("isagate_core.sp", "isagate_regulator.sp", "isagate_top.sp")
 DECISION = re.compile(r"^decision\s+code\s*=\s*(\S+)\s+cmp\s*=\s*(\S+)\s*$")
 CHECK = re.compile(
     r"^check\s+vdd\s*=\s*(\S+)\s+temp\s*=\s*(\S+)\s+iload\s*=\s*(\S+)"
-    r"\s+vout\s*=\s*(\S+)\s+vea\s*=\s*(\S+)\s+gate\s*=\s*(\S+)\s*$"
+    r"\s+vin\s*=\s*(\S+)\s+vout\s*=\s*(\S+)\s+vea\s*=\s*(\S+)\s+gate\s*=\s*(\S+)\s*$"
 )
 
 
@@ -79,7 +79,11 @@ def parse_log(text):
             if not match:
                 raise MeasureError(f"garbled check line: {stripped}")
             values = [_number(group, line) for group in match.groups()]
-            checks.append(dict(zip(("vdd", "temp", "iload", "vout", "vea", "gate"), values)))
+            check = dict(zip(("vdd", "temp", "iload", "vin", "vout", "vea", "gate"), values))
+            # an aborted sweep leaves a shorter vector, whose last point ngspice hands out instead
+            if abs(check["vin"] - check["vdd"]) > 1e-3:
+                raise MeasureError(f"check at {check['vdd']} V was solved at {check['vin']} V: {stripped}")
+            checks.append(check)
 
     if len(decisions) != BITS:
         raise MeasureError(f"expected {BITS} decisions, found {len(decisions)}")
@@ -182,11 +186,12 @@ def deck(root, header, netlist, vcore):
                     if index < 0 or (vdd == TRIM_VDD and stop > TRIM_VDD):
                         continue
                     search.append(f"let vout_now = v(vout)[{index}]")
+                    search.append(f"let vin_now = v(vin)[{index}]")
                     search.append(f"let vea_now = v(xdut.xreg.xcore.vea)[{index}]")
                     search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
                     search.append(
                         f"echo check vdd = {vdd} temp = {temp} iload = {load}"
-                        " vout = $&vout_now vea = $&vea_now gate = $&gate_now"
+                        " vin = $&vin_now vout = $&vout_now vea = $&vea_now gate = $&gate_now"
                     )
 
     control = "\n".join(search)

@@ -103,6 +103,15 @@ def test_failed_operating_point_fails():
         trim.parse_log(text)
 
 
+def test_aborted_sweep_fails():
+    # ngspice clamps an index past the end of a shortened sweep to its last point
+    text = (CASES / "trim_code11.log").read_text().replace(
+        "check vdd = 3.0 temp = 27 iload = 0.0 vin = 3.0", "check vdd = 3.0 temp = 27 iload = 0.0 vin = 3.25"
+    )
+    with pytest.raises(trim.MeasureError, match="solved at 3.25 V"):
+        trim.parse_log(text)
+
+
 def test_out_of_order_trial_fails():
     with pytest.raises(trim.MeasureError, match="does not follow"):
         trim.search_code([(16, 1), (24, 0), (4, 1), (2, 1), (1, 1)])
