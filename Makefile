@@ -6,7 +6,7 @@ CORNER  ?= tt
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all rtl ladder top test signoff sim clean trim-codes plots
+.PHONY: all rtl ladder top test signoff sim clean trim-codes plots crossings
 
 all: rtl
 
@@ -82,3 +82,49 @@ plots: $(VENV)/bin/matplotlib-stamp
 	    --at tramp=1e-5 --at cout=0.7e-6
 	$(VENV)/bin/python doc/plots/plot.py $(BUILD)/signoff/plots_loop/spec/stability \
 	    $(BUILD)/signoff/plots_powerup/spec/startup
+
+# ------------------------------------------------------------------------------
+# Corner crossings and mismatch at the extremes
+# ------------------------------------------------------------------------------
+CROSSING_DIR   := $(BUILD)/crossings
+CROSSINGS      := ff_hot_3v0_low ss_hot_3v0_high ss_cold_3v0_low ff_cold_5v5_high ss_cold_5v5_high_1v62
+BLOCK_BENCHES  := comparator bias buffer ladder level_shifter
+CROSSING_CASES := top-ss_cold_5v5_high_1v62 \
+                  $(foreach corner,$(CROSSINGS),trim-$(corner)) \
+                  $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),$(bench)-$(corner)))
+MISMATCH_CASES := trim-ss_cold-mismatch trim-ff_hot-mismatch \
+                  untrimmed-ss_cold-mismatch untrimmed-ff_hot-mismatch
+BLOCK_LOGS     := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(bench)-$(corner).log))
+
+case_bench  = $(word 1,$(subst -, ,$(1)))
+case_corner = $(word 2,$(subst -, ,$(1)))
+corner_vdd  = $(subst v,.,$(word 3,$(subst _, ,$(1))))
+
+crossing_run = command="signoff sim $(3) --out $(CROSSING_DIR)/$(1) -j $(2)"; \
+	start=$$(date +%s); echo "command: $$command" > $(CROSSING_DIR)/$(1).log; \
+	$$command >> $(CROSSING_DIR)/$(1).log 2>&1; status=$$?; \
+	echo "exit: $$status" >> $(CROSSING_DIR)/$(1).log; \
+	echo "seconds: $$(($$(date +%s) - start))" >> $(CROSSING_DIR)/$(1).log; \
+	echo "$(1): exit $$status after $$(($$(date +%s) - start)) s"
+
+$(BLOCK_LOGS): $(CROSSING_DIR)/%.log:
+	@$(call crossing_run,$*,1,benches/crossings.toml $(call case_bench,$*) --corner $(call case_corner,$*) \
+	    --at vdd=$(call corner_vdd,$(call case_corner,$*)))
+
+$(CROSSING_DIR)/trim-%.log:
+	@$(call crossing_run,trim-$*,1,benches/crossings.toml trim --corner $* --samples 0)
+
+$(CROSSING_DIR)/top-%.log:
+	@$(call crossing_run,top-$*,1,benches/crossings.toml top --corner $*)
+
+# Every run is logged and judged in doc/crossings.rst, failed ones too, on 4 cores at most
+crossings: rtl
+	mkdir -p $(CROSSING_DIR)
+	rm -f $(CROSSING_DIR)/*.log
+	$(MAKE) --no-print-directory -j 4 $(addprefix $(CROSSING_DIR)/,$(addsuffix .log,$(CROSSING_CASES)))
+	@$(call crossing_run,trim-ss_cold-mismatch,4,$(CONFIG) trim --corner ss_cold --samples 8)
+	@$(call crossing_run,trim-ff_hot-mismatch,4,$(CONFIG) trim --corner ff_hot --samples 8)
+	@$(call crossing_run,untrimmed-ss_cold-mismatch,4,$(CONFIG) untrimmed --corner ss_cold --samples 16)
+	@$(call crossing_run,untrimmed-ff_hot-mismatch,4,$(CONFIG) untrimmed --corner ff_hot --samples 16)
+	$(PYTHON) benches/crossings.py --runs $(CROSSING_DIR) --out doc/crossings.rst \
+	    $(CROSSING_CASES) $(MISMATCH_CASES)
