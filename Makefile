@@ -5,8 +5,10 @@ CONFIG  ?= signoff/isagate.toml
 CORNER  ?= tt
 BUILD   := build
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK     ?= sky130A
 
-.PHONY: all rtl ladder top test signoff sim clean trim-codes plots crossings
+.PHONY: all rtl layout ladder top test signoff sim clean trim-codes plots crossings
 
 all: rtl
 
@@ -20,6 +22,18 @@ $(BUILD)/rtl/isagate_trim.vvp: rtl/isagate_trim.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/isagate_core.gds
+
+$(BUILD)/layout/isagate_core.gds: layout/isagate_core.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1
+	test -s $@
+
+# ------------------------------------------------------------------------------
 # Generated ladder netlist
 # ------------------------------------------------------------------------------
 ladder:
@@ -28,11 +42,11 @@ ladder:
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at one corner
 # ------------------------------------------------------------------------------
-top: rtl
+top: rtl layout
 	signoff sim $(CONFIG) top --corner $(CORNER)
 
 # One testbench at one corner while designing: make sim BENCH=stability
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -47,7 +61,7 @@ $(VENV)/bin/pytest:
 test: rtl $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -61,7 +75,7 @@ clean:
 # ------------------------------------------------------------------------------
 # The targets sit half a step above the sense tap at each code, taken from
 # the untrimmed output at tt and 10 mA (1.8056 V at code 16).
-trim-codes: rtl
+trim-codes: rtl layout
 	-signoff sim $(CONFIG) top --corner tt --out $(BUILD)/signoff/trim_codes \
 	    --at vtarget=1.12910,1.18687,1.22540,1.27836 > $(BUILD)/trim_codes.log
 	@# the rows miss on purpose here, only the final codes are judged
@@ -75,13 +89,16 @@ $(VENV)/bin/matplotlib-stamp: $(VENV)/bin/pytest
 	$(VENV)/bin/pip install -q matplotlib
 	touch $@
 
-plots: $(VENV)/bin/matplotlib-stamp
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+plots: $(VENV)/bin/matplotlib-stamp layout
 	signoff sim $(CONFIG) stability --corner tt --out $(BUILD)/signoff/plots_loop \
 	    --at iload=0,1e-3,5e-2 --at cout=0.7e-6 --at esr=0.01
 	signoff sim $(CONFIG) startup --corner tt --out $(BUILD)/signoff/plots_powerup \
 	    --at tramp=1e-5 --at cout=0.7e-6
 	$(VENV)/bin/python doc/plots/plot.py $(BUILD)/signoff/plots_loop/spec/stability \
 	    $(BUILD)/signoff/plots_powerup/spec/startup
+	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout/isagate_core.gds doc/plots/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Corner crossings and mismatch at the extremes
@@ -118,7 +135,7 @@ $(CROSSING_DIR)/top-%.log:
 	@$(call crossing_run,top-$*,1,benches/crossings.toml top --corner $*)
 
 # Every run is logged and judged in doc/crossings.rst, failed ones too, on 4 cores at most
-crossings: rtl
+crossings: rtl layout
 	mkdir -p $(CROSSING_DIR)
 	rm -f $(CROSSING_DIR)/*.log
 	$(MAKE) --no-print-directory -j 4 $(addprefix $(CROSSING_DIR)/,$(addsuffix .log,$(CROSSING_CASES)))

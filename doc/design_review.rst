@@ -73,7 +73,7 @@ and the run that covers it, with the figure that run measured.
      - Class-AB pull-up, gate clamp at VIN - 1.8 V, vea clamp near VIN - 2.8 V,
        gate held at VIN until the bias is up. The first cut still reached
        1.978 V and needed a slew boost in the EA (note
-       ``failure_power_up_overshoot.rst``).
+       "Output overshoot at power-up").
      - startup testbench, both ramps, 0.7 and 1.3 uF, four corners: VOUT
        peak 1.835 to 1.900 V against the project row of 1.98 V.
    * - R6
@@ -156,20 +156,20 @@ on the first-cut circuit.
 ------------------------------------------
 
 Four departures from the plan came out of the first simulations. Each has
-notes in doc/ with the cause and fix.
+a failure note in doc/, cited below by its title, with the cause and fix.
 
 * The EA's folding transistors sat in triode and the gain was a third of the
-  plan (``failure_ea_folding_node.rst``).
+  plan ("Error amplifier gain lost at the folding node").
 * The replica sits in series with Ro_p, and a constant source feeds the
   output, because the plan's replica across a matched resistor needs headroom
   below the zero-error level that 3.0 V at ss_cold does not leave. At light
   load the replica branch then starved the output cascode, and the phase
   margin fell to 31 degrees until the source and a diode bias sink were added
-  (``failure_ea_light_load.rst``).
+  ("Phase margin at light load and the starved output cascode").
 * The power-up overshoot needed the EA slew boost and a smaller comparator
-  input pair (``failure_power_up_overshoot.rst``), and the smaller pair then
-  needed a faster common-mode node (``failure_comparator_wake.rst``).
+  input pair ("Output overshoot at power-up"), and the smaller pair then
+  needed a faster common-mode node ("Comparator decision after enable").
 * The whole regulator's operating point did not converge while the bias
   monitor had hysteresis and a keeper, and a disabled comparator could power
   up with its hold latch balanced and 300 uA flowing
-  (``failure_operating_point.rst``).
+  ("Operating point of the whole regulator").

@@ -1,0 +1,920 @@
+# ==============================================================================
+# isagate_core.tcl                   Error amplifier and follower, drawn
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc lay_rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# One generated transistor, placed by the lower left corner of its diffusion.
+# The offsets are the generator's own: diffusion centre to cell origin, and
+# the row of gate contacts above the diffusion.
+proc lay_fet {name kind x y w l nf {flip 0} {guard 0}} {
+    global lay_dev
+    if {$kind eq "p"} {
+        set gen sky130::sky130_fd_pr__pfet_g5v0d10v5
+        set shift 0.18
+        set gate {0.205 0.435}
+    } else {
+        set gen sky130::sky130_fd_pr__nfet_g5v0d10v5
+        set shift 0.155
+        set gate {0.16 0.39}
+    }
+    set pitch [expr {$l + 0.29}]
+    box values 0 0 0 0
+    magic::gencell $gen $name w $w l $l nf $nf guard $guard topc 1 botc 0 \
+        viagb [expr {$guard ? 100 : 0}]
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+
+    # flipped devices have their gate contacts below the diffusion
+    set cx [expr {$x + ($nf * $pitch + 0.29) / 2.0}]
+    if {$flip} {
+        set cy [expr {$y + $w / 2.0 - $shift}]
+        getcell $def v child 0 0 parent ${cx}um ${cy}um
+        set gy [list [expr {$y - [lindex $gate 1]}] [expr {$y - [lindex $gate 0]}]]
+    } else {
+        set cy [expr {$y + $w / 2.0 + $shift}]
+        getcell $def child 0 0 parent ${cx}um ${cy}um
+        set gy [list [expr {$y + $w + [lindex $gate 0]}] [expr {$y + $w + [lindex $gate 1]}]]
+    }
+    identify $name
+    select clear
+    set lay_dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        flip $flip gy $gy]
+}
+
+proc lay_get {name key} {
+    global lay_dev
+    return [dict get $lay_dev($name) $key]
+}
+
+# centre of source/drain stripe i, counted from the left
+proc lay_sx {name i} {
+    return [expr {[lay_get $name x] + 0.145 + $i * [lay_get $name pitch]}]
+}
+
+# centre of gate finger j
+proc lay_fx {name j} {
+    return [expr {[lay_get $name x] + 0.29 + $j * [lay_get $name pitch] + [lay_get $name l] / 2.0}]
+}
+
+proc lay_top {name} {
+    return [expr {[lay_get $name y] + [lay_get $name w]}]
+}
+
+# via pads reach 0.03 past the cut along the given direction
+proc lay_via1 {x y {dir h}} {
+    set a [expr {$dir eq "h" ? 0.16 : 0.13}]
+    set b [expr {$dir eq "h" ? 0.13 : 0.16}]
+    foreach layer {metal1 metal2} {
+        lay_rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    }
+    lay_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc lay_via2 {x y} {
+    lay_rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lay_rect metal2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+    lay_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# tap ring on its centre line, local interconnect only
+proc lay_ring {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set tap mvpsd
+        set cont mvpsc
+    } else {
+        set tap mvnsd
+        set cont mvnsc
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        lay_rect $tap [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        lay_rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        lay_rect $cont [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        lay_rect $cont [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+    }
+}
+
+# metal1 strap over a horizontal ring side
+proc lay_strap {x1 x2 y} {
+    lay_rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    lay_rect metal1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+}
+
+# Manhattan path of one layer through the given points
+proc lay_path {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        lay_rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc lay_m2 {args} { lay_path metal2 0.3 {*}$args }
+proc lay_m3 {args} { lay_path metal3 0.4 {*}$args }
+
+# metal1 to metal3 at one point
+proc lay_stack {x y} {
+    lay_via1 $x $y
+    lay_via2 $x $y
+}
+
+# source stripes down or up to a strap at y
+proc lay_drop {name stripes y} {
+    foreach i $stripes {
+        set x [lay_sx $name $i]
+        if {[lay_get $name flip]} {
+            lay_rect metal1 [expr {$x - 0.115}] [lay_top $name] [expr {$x + 0.115}] $y
+        } else {
+            lay_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lay_get $name y]
+        }
+    }
+}
+
+# metal1 gate bar of a device, widened to x1..x2
+proc lay_gbar {name x1 x2} {
+    lassign [lay_get $name gy] y1 y2
+    lay_rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc lay_gy {name} {
+    lassign [lay_get $name gy] y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Diode: stripe i joined to the gate bar. The bar is widened to the height of
+# a via pad, so a gate via beside the stripe leaves no notch.
+proc lay_diode {name i} {
+    set x [lay_sx $name $i]
+    set left [expr {[lay_get $name x] + 0.31}]
+    set right [expr {max($x + 0.115, [lay_get $name x] + [lay_get $name nf] * [lay_get $name pitch] - 0.02)}]
+    lassign [lay_get $name gy] y1 y2
+    if {[lay_get $name flip]} {
+        lay_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] [lay_get $name y]
+    } else {
+        lay_rect metal1 [expr {$x - 0.115}] [lay_top $name] [expr {$x + 0.115}] $y2
+    }
+    lay_rect metal1 $left [expr {$y1 - 0.015}] $right [expr {$y2 + 0.015}]
+}
+
+# metal2 bar over the listed stripes at height y, with a via on each
+proc lay_bar {name stripes y {x1 ""} {x2 ""}} {
+    set xs {}
+    foreach i $stripes {
+        set x [lay_sx $name $i]
+        lay_via1 $x $y v
+        lappend xs $x
+    }
+    if {$x1 ne ""} {lappend xs $x1}
+    if {$x2 ne ""} {lappend xs $x2}
+    lay_m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Port labels take the core's net names where the core renames them, and
+# are kept so that the core can label its own ports over them.
+proc lay_label {name x1 y1 x2 y2} {
+    global lay_names lay_ports
+    if {[info exists lay_names($name)]} {
+        set name $lay_names($name)
+    }
+    lay_rect metal2 $x1 $y1 $x2 $y2
+    label $name c metal2
+    set lay_ports($name) [list $x1 $y1 $x2 $y2]
+}
+
+proc lay_place {name gen orient x y args} {
+    box values 0 0 0 0
+    magic::gencell $gen $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+
+proc lay_via3 {x y} {
+    lay_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    lay_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    lay_rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# metal1 over the gate contacts of fingers j1..j2, as tall as a via pad
+proc lay_gates {name j1 j2} {
+    lassign [lay_get $name gy] y1 y2
+    set half [expr {[lay_get $name l] / 2.0 - 0.02}]
+    lay_rect metal1 [expr {[lay_fx $name $j1] - $half}] [expr {$y1 - 0.015}] \
+        [expr {[lay_fx $name $j2] + $half}] [expr {$y2 + 0.015}]
+}
+
+# dummy finger j tied to its neighbouring stripe i
+proc lay_tie {name i j} {
+    lassign [lay_get $name gy] y1 y2
+    set x [lay_sx $name $i]
+    set half [expr {[lay_get $name l] / 2.0 - 0.02}]
+    if {[lay_get $name flip]} {
+        lay_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] [lay_get $name y]
+    } else {
+        lay_rect metal1 [expr {$x - 0.115}] [lay_top $name] [expr {$x + 0.115}] $y2
+    }
+    lay_rect metal1 [expr {min($x - 0.115, [lay_fx $name $j] - $half)}] $y1 \
+        [expr {max($x + 0.115, [lay_fx $name $j] + $half)}] $y2
+}
+
+# ------------------------------------------------------------------------------
+# Error amplifier
+# ------------------------------------------------------------------------------
+
+proc draw_isagate_ea {} {
+    global lay_dev
+    array unset lay_dev
+    load isagate_ea
+    select top cell
+    erase *
+    set width  158.0
+    set height 56.0
+
+    # Supply rails
+    foreach {y1 y2} [list 0 3 [expr {$height - 3}] $height] {
+        lay_rect metal1 0 $y1 $width $y2
+        lay_rect metal2 0 $y1 $width $y2
+        lay_rect via1 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
+    }
+    lay_label gnd 0 0 $width 3
+    lay_label vin 0 [expr {$height - 3}] $width $height
+
+    # --------------------------------------------------------------------------
+    # Placement
+    # --------------------------------------------------------------------------
+
+    # PMOS row under the vin rail, gates down
+    set x 1.5
+    foreach {name w l nf} {
+        XMBP  1   1   1
+        XMBO  4   1   1
+        XMTA  4   2   8
+        XMPB  4   2   1
+        XMTB  4   2   8
+        XMA   4   4   3
+        XMC   4   4   2
+        XMSL  1.4 0.5 1
+    } {
+        lay_fet $name p $x 48.6 $w $l $nf 1
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
+    }
+    set pright [expr {$x - 0.7 + 0.525}]
+    lay_ring n 0.975 47.585 $pright 53.3
+    lay_rect nwell 0.5 47.11 [expr {$pright + 0.475}] 53.775
+    lay_strap 0.83 [expr {$pright + 0.145}] 53.3
+
+    # Input pair, ABBA ABBA with a dummy at each end, centred under XMPB.
+    # Fingers 1-2, 7-10 and 15-16 are XMFB, fingers 3-6 and 11-14 XMRF.
+    set x [expr {[lay_fx XMPB 0] - (18 * 1.29 + 0.29) / 2.0}]
+    lay_fet XMPAIR p $x 33.7 10 1 18 1 1
+
+    # M1 copy in a well of its own on t1
+    lay_fet XMRC p 71.8 32.5 11 0.5 1 1 1
+
+    # NMOS row on the ground rail, XMBXY centred under XMPB, gates level
+    # with XMBXY's except XMBD's, which sits low under the ibp bar
+    set x [expr {[lay_fx XMPB 0] - (4 * 2.29 + 0.29) / 2.0 - 1.58 - 4.58 - 2 * 0.7}]
+    foreach {name w l nf} {
+        XMBD  0.42 4 1
+        XMCY  4    1 1
+        XMBXY 8    2 4
+        XMCX  4    1 1
+        XMCN  1    6 1
+        XMSK  1    6 1
+    } {
+        set y [expr {$name eq "XMBD" ? 3.4 : 11.4 - $w}]
+        lay_fet $name n $x $y $w $l $nf
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
+    }
+    set nleft [expr {[lay_get XMBD x] - 0.525}]
+    set nright [expr {$x - 0.7 + 0.525}]
+    lay_ring p $nleft 2.6 $nright 14.0
+    lay_strap [expr {$nleft - 0.145}] [expr {$nright + 0.145}] 2.6
+
+    # Resistor bank: Ro_p in 43 segments, then RZ2 in 7 and RZ1 in 21.
+    # Tops are aligned, so every top pad sits under the out bar. The generator
+    # draws each body 0.16 um short of l with a 2.16 um contact at each end,
+    # and the ring offsets are those of its own n-type guard ring.
+    set pitch 0.83
+    set rx 97.6
+    set rtop 52.63
+    set first 0
+    foreach {name nx l} {XRO 43 40.0 XRZ2 7 40.86 XRZ1 21 40.9} {
+        set half [expr {($l - 0.16) / 2.0 + 2.16}]
+        set cx [expr {$rx + ($first + ($nx - 1) / 2.0) * $pitch}]
+        lay_place $name sky130::sky130_fd_pr__res_high_po_0p35 0 $cx [expr {$rtop - $half}] \
+            l $l nx $nx guard 0
+        for {set k $first} {$k < $first + $nx} {incr k} {
+            set rbot($k) [expr {$rtop - 2 * $half}]
+        }
+        incr first $nx
+    }
+    set rlast [expr {$first - 1}]
+    set rright [expr {$rx + $rlast * $pitch + 1.105}]
+    lay_ring n [expr {$rx - 1.105}] [expr {$rbot($rlast) - 0.67}] $rright 53.3
+    lay_rect nwell [expr {$rx - 1.58}] [expr {$rbot($rlast) - 1.145}] [expr {$rright + 0.475}] 53.775
+    lay_strap [expr {$rx - 1.25}] [expr {$rright + 0.145}] 53.3
+
+    # Series jumpers. Ro_p enters segment 0 from below, RZ2 and RZ1 enter
+    # segments 43 and 50 from the out bar above.
+    foreach {first last end} {0 42 bottom 43 49 top 50 70 top} {
+        for {set k $first} {$k < $last} {incr k} {
+            set end [expr {$end eq "top" ? "bottom" : "top"}]
+            set x [expr {$rx + $k * $pitch}]
+            set y [expr {$end eq "top" ? $rtop - 0.63 : $rbot($k) + 0.03}]
+            lay_rect metal1 [expr {$x - 0.125}] $y [expr {$x + $pitch + 0.125}] [expr {$y + 0.6}]
+        }
+    }
+
+    # C1 units in one row under the vin rail, bottom plates joined on metal3
+    set cx [expr {$width / 2.0}]
+    set cy [expr {$height - 0.54 - 14.45}]
+    lay_place XCZ1 sky130::sky130_fd_pr__cap_mim_m3_1 0 $cx $cy w 28.5 l 28.5 nx 5 ny 1
+    lay_rect metal3 [expr {$cx - 78.3}] [expr {$cy - 14.45}] [expr {$cx + 78.3}] [expr {$cy + 14.45}]
+    # The plane is tied to the rail between the units, because via2 must
+    # keep 0.1 um from capm.
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$cx - 78.3 + 28.9 + $k * 31.56}]
+        lay_rect via2 [expr {$x + 0.2}] 53.3 [expr {$x + 1.3}] 55.2
+    }
+
+    # C2 below, turned so its bottom-plate strap faces away from z2
+    set c2x 124.5
+    set c2y 12.04
+    lay_place XCZ2 sky130::sky130_fd_pr__cap_mim_m3_1 180 $c2x $c2y w 22.6 l 22.6
+    lay_rect metal3 [expr {$c2x - 1.0}] [expr {$c2y + 11.0}] [expr {$c2x + 1.0}] [expr {$cy - 14.0}]
+
+    # --------------------------------------------------------------------------
+    # Sources, diodes and dummies
+    # --------------------------------------------------------------------------
+
+    foreach name {XMBP XMBO XMPB XMSL} {lay_drop $name 0 53.1}
+    lay_drop XMTA {0 2 4 6 8} 53.1
+    lay_drop XMTB {0 2 4 6 8} 53.1
+    lay_drop XMA {0 2} 53.1
+    lay_drop XMC {0 2} 53.1
+    lay_drop XMPAIR {0 1 3 5 7 9 11 13 15 17 18} 44.355
+    lay_drop XMRC 0 44.155
+    foreach name {XMCN XMSK} {lay_drop $name 0 3.0}
+    lay_drop XMBXY {1 3} 3.0
+    lay_drop XMBD 1 3.0
+
+    foreach name {XMBP XMPB XMSL XMRC XMCN} {lay_diode $name 1}
+    lay_tie XMPAIR 0 0
+    lay_tie XMPAIR 18 17
+
+    # --------------------------------------------------------------------------
+    # Nets
+    # --------------------------------------------------------------------------
+
+    # ibn: mirror gate bar, out to the left edge under the row
+    lay_gbar XMTA [lay_fx XMTA 0] [lay_fx XMC 1]
+    set x [lay_fx XMTA 0]
+    lay_via1 $x [lay_gy XMTA]
+    lay_m2 $x [lay_gy XMTA] $x 46.3 0.15 46.3
+
+    # tail: mirror drains down to the pair's well ring
+    lay_bar XMTA {1 3 5 7} 50.0
+    lay_bar XMTB {1 3 5 7} 50.0
+    lay_m2 [lay_sx XMTA 7] 50.0 [lay_sx XMTB 1] 50.0
+    set x [lay_fx XMPB 0]
+    lay_via1 $x 44.355
+    lay_m2 $x 50.0 $x 44.355
+
+    # fb: XMFB gate groups on metal2
+    foreach {j1 j2} {1 2 7 10 15 16} {
+        lay_gates XMPAIR $j1 $j2
+        set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
+        lay_via1 $x [lay_gy XMPAIR]
+        lay_m2 $x [lay_gy XMPAIR] $x 31.8
+    }
+    lay_m2 [lay_sx XMPAIR 16] 31.8 0.15 31.8
+
+    # ref: XMRF gate groups on metal1, metal2 past the y drop
+    foreach {j1 j2} {3 6 11 14} {
+        lay_gates XMPAIR $j1 $j2
+        set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
+        lay_path metal1 0.23 $x [lay_gy XMPAIR] $x 31.0
+    }
+    lay_path metal1 0.3 14.0 31.0 [lay_sx XMPAIR 13] 31.0
+    lay_via1 14.0 31.0
+    lay_m2 14.0 31.0 0.15 31.0
+
+    # x: pair drains out to the right, down to the mirror and XMCX
+    lay_bar XMPAIR {2 8 10 16} 40.5 40.3
+    lay_via1 40.3 40.5
+    lay_path metal1 0.23 40.3 40.5 40.3 12.4
+    lay_via1 40.3 12.4
+    lay_bar XMBXY {0 4} 8.8
+    lay_bar XMCX 0 8.8
+    lay_m2 40.3 12.4 40.3 8.8 [lay_sx XMBXY 0] 8.8
+
+    # y: pair drains out to the left, down to the mirror, XMCY and XMBD
+    lay_bar XMPAIR {4 6 12 14} 37.0 13.0
+    lay_via1 13.0 37.0
+    lay_path metal1 0.23 13.0 37.0 13.0 30.3
+    lay_via1 13.0 30.3
+    lay_bar XMBXY 2 10.0
+    lay_bar XMCY 1 10.0
+    set x [lay_fx XMBD 0]
+    lay_via1 $x [lay_gy XMBD]
+    lay_m2 13.0 30.3 13.0 10.0 [lay_sx XMBXY 2] 10.0
+    lay_m2 13.0 10.0 $x 10.0 $x [lay_gy XMBD]
+
+    # ibp: cascode and sink gates, bridged over the mirror gate
+    lay_gbar XMCY 1.8 [lay_fx XMCY 0]
+    lay_gbar XMCX [lay_fx XMCX 0] [lay_fx XMSK 0]
+    set x1 [lay_fx XMCY 0]
+    set x2 [lay_fx XMCX 0]
+    lay_via1 $x1 [lay_gy XMCY]
+    lay_via1 $x2 [lay_gy XMCX]
+    lay_m2 $x1 [lay_gy XMCY] $x1 12.5 $x2 12.5 $x2 [lay_gy XMCX]
+    lay_via1 1.8 [lay_gy XMCY]
+    lay_m2 1.8 [lay_gy XMCY] 0.15 [lay_gy XMCY]
+
+    # p: XMA drains down to the mirror gate and the XMCX drain
+    lay_bar XMA {1 3} 50.0
+    lay_gbar XMBXY [lay_fx XMBXY 0] [lay_fx XMBXY 3]
+    set x [lay_sx XMBXY 2]
+    lay_rect metal1 [expr {$x - 0.115}] [lay_gy XMBXY] [expr {$x + 0.115}] 13.13
+    lay_via1 $x 13.0
+    lay_bar XMCX 1 10.6
+    set xp [lay_sx XMA 1]
+    lay_m2 $xp 50.0 $xp 13.0 $x 13.0
+    lay_m2 [lay_sx XMCX 1] 10.6 [lay_sx XMCX 1] 13.0
+
+    # bd: slew-boost diode, mirror gate and XMBD drain along the left edge
+    lay_gbar XMBP 0.785 [lay_fx XMBO 0]
+    set x [lay_sx XMBD 0]
+    lay_rect metal1 0.785 3.4 [expr {$x + 0.115}] 3.82
+    lay_rect metal1 0.785 3.4 1.015 [lay_gy XMBP]
+
+    # t1: pass slice diode to the M1 copy's source and well
+    set x [lay_sx XMSL 1]
+    lay_via1 $x 49.3 v
+    lay_via1 [lay_sx XMRC 0] 44.155
+    lay_m2 $x 49.3 $x 44.155 [lay_sx XMRC 0] 44.155
+
+    # t2: replica diode, sink drain and the start of Ro_p
+    set x [lay_fx XMRC 0]
+    lay_via1 $x [lay_gy XMRC]
+    lay_bar XMSK 1 10.9
+    lay_via1 $rx 10.2 v
+    lay_m2 $x [lay_gy XMRC] $x 10.2
+    lay_m2 [lay_sx XMSK 1] 10.9 [lay_sx XMSK 1] 10.2 $rx 10.2
+
+    # out: drains, the ends of Ro_p, RZ1 and RZ2, and the port
+    set xo 76.0
+    lay_bar XMBO 1 51.6
+    lay_bar XMC 1 51.6
+    foreach k {42 43 50} {lay_via1 [expr {$rx + $k * $pitch}] 51.6 v}
+    lay_m2 [lay_sx XMBO 1] 51.6 [expr {$rx + 50 * $pitch}] 51.6
+    lay_bar XMCY 0 7.7
+    lay_m2 [lay_sx XMCY 0] 7.7 [lay_sx XMCY 0] 4.5 $xo 4.5
+    foreach y {4.5 26.6 51.6} {lay_via1 $xo $y}
+    lay_path metal1 0.23 $xo 4.5 $xo 51.6
+    lay_rect metal2 $xo 26.45 $width 26.75
+    lay_label out [expr {$width - 1.0}] 26.45 $width 26.75
+
+    # z2: end of RZ2 to the C2 top plate
+    set x [expr {$rx + 49 * $pitch}]
+    set y [expr {$rbot(49) + 1.06}]
+    lay_stack $x $y
+    lay_via3 $x $y
+    lay_rect metal4 [expr {$c2x + 10.0}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+
+    # z1: end of RZ1 to the C1 top plates. The bottom-plate straps on metal4
+    # run the full height of each unit, so the plates are joined below the row.
+    set x [expr {$rx + 70 * $pitch}]
+    set y [expr {$rbot(70) + 1.06}]
+    lay_stack $x $y
+    lay_via3 $x $y
+    set ybar 25.9
+    lay_path metal4 0.5 $x $y $x $ybar [expr {$cx - 78.3 + 14.45}] $ybar
+    for {set k 0} {$k < 5} {incr k} {
+        set xt [expr {$cx - 78.3 + 14.45 + $k * 31.56}]
+        lay_rect metal4 [expr {$xt - 0.3}] [expr {$ybar - 0.25}] [expr {$xt + 0.3}] [expr {$cy - 13.5}]
+    }
+
+    # Port labels
+    foreach {name y} [list ibn 46.3 fb 31.8 ref 31.0 ibp [lay_gy XMCY]] {
+        lay_label $name 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Super source follower
+# ------------------------------------------------------------------------------
+
+proc draw_isagate_buffer {} {
+    global lay_dev
+    array unset lay_dev
+    load isagate_buffer
+    select top cell
+    erase *
+    set width  115.5
+    set height 56.0
+
+    # Supply rails
+    foreach {y1 y2} [list 0 3 [expr {$height - 3}] $height] {
+        lay_rect metal1 0 $y1 $width $y2
+        lay_rect metal2 0 $y1 $width $y2
+        lay_rect via1 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
+    }
+    lay_label gnd 0 0 $width 3
+    lay_label vin 0 [expr {$height - 3}] $width $height
+
+    # --------------------------------------------------------------------------
+    # Placement
+    # --------------------------------------------------------------------------
+
+    # NMOS row on the ground rail
+    set x 4.6
+    foreach {name w l nf} {
+        XMHI2 1   0.5 1
+        XMHV  1   0.5 1
+        XM6   2.5 0.5 1
+        XM2   2.5 0.5 8
+        XMI2  4   2   5
+        XMNB  4   2   1
+        XMIR  4   2   1
+        XMVS  4   2   1
+        XMDN  1   0.5 1
+    } {
+        lay_fet $name n $x 3.4 $w $l $nf
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
+    }
+    set nright [expr {$x - 0.7 + 0.525}]
+    lay_ring p 4.075 2.6 $nright 9.5
+    lay_strap 3.93 [expr {$nright + 0.145}] 2.6
+
+    # Clamp follower beside its replica
+    lay_fet XMVC n 4.6   29.5 5 1 4
+    lay_fet XMVR n 10.75 29.5 1 1 1
+    lay_ring p 4.075 28.975 12.855 35.6
+
+    # Clamp ring tied to the ground rail
+    lay_strap 3.93 12.4 28.975
+    lay_stack 4.3 28.975
+    lay_via2 4.3 1.5
+    lay_m3 4.3 1.5 4.3 28.975
+
+    # PMOS in wells of their own, source on the ring
+    set x 4.6
+    foreach {name w l nf} {
+        XM1   5 0.5 8
+        XMG2  5 0.5 8
+        XMV2  5 0.5 2
+        XMV3  5 0.5 2
+    } {
+        lay_fet $name p $x 18.63 $w $l $nf 0 1
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 4.1}]
+    }
+
+    # Shared vin well: row B sources down, row A sources up
+    set x 4.6
+    foreach {name w l nf} {
+        XMHI1 1 0.5 1
+        XMHE  1 0.5 1
+        XMHG  5 0.5 2
+        XMVA  4 4   1
+        XMG1  5 0.5 8
+        XMV1  5 0.5 2
+        XMP6  4 1   1
+        XMP7  4 1   1
+        XMPU  4 1   2
+        XMDP  1 0.5 1
+    } {
+        lay_fet $name p $x 40.2 $w $l $nf
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
+    }
+    set x 4.6
+    foreach {name nf} {XMI1A 10 XMPB 1 XMI1B 10} {
+        lay_fet $name p $x 48.6 4 2 $nf 1
+        set x [expr {$x + $nf * 2.29 + 0.29 + 0.7}]
+    }
+    set pright [expr {$x - 0.7 + 0.525}]
+    lay_ring n 4.075 39.675 $pright 53.3
+    lay_rect nwell 3.6 39.2 [expr {$pright + 0.475}] 53.775
+    lay_strap 3.93 [expr {$pright + 0.145}] 53.3
+    lay_strap 3.93 [expr {$pright + 0.145}] 39.675
+
+    # R1 across the cell, v1 at its left end
+    set rx 31.6
+    set ry 14.0
+    lay_place XR1 sky130::sky130_fd_pr__res_high_po_0p35 90 $rx $ry l 49.5 hv_guard 1
+    lay_rect locali 39.915 9.5 40.085 [expr {$ry - 0.8}]
+
+    # C1, four units with the bottom plates joined
+    set cx 87.46
+    set cy 28.0
+    lay_place XC1 sky130::sky130_fd_pr__cap_mim_m3_1 0 $cx $cy w 25 l 25 nx 2 ny 2
+    lay_rect metal3 [expr {$cx - 27.46}] 0.54 [expr {$cx + 27.46}] [expr {$height - 0.54}]
+    lay_rect metal3 [expr {$cx - 29.0}] 0.54 [expr {$cx - 27.0}] 3.0
+    lay_rect via2 [expr {$cx - 28.8}] 0.7 [expr {$cx - 27.41}] 2.8
+
+    # --------------------------------------------------------------------------
+    # Sources and diodes
+    # --------------------------------------------------------------------------
+
+    # Sources to rails and rings
+    foreach name {XMHI2 XMHV XM6 XMNB XMIR XMVS XMDN} {lay_drop $name 0 3.0}
+    lay_drop XM2  {0 2 4 6 8} 3.0
+    lay_drop XMI2 {0 2 4} 3.0
+    foreach name {XMHI1 XMHE XMVA XMP6 XMP7 XMDP} {lay_drop $name 0 39.675}
+    foreach name {XMHG XMV1 XMPU} {lay_drop $name {0 2} 39.675}
+    lay_drop XMG1 {0 2 4 6 8} 39.675
+    lay_drop XMI1A {0 2 4 6 8 10} 53.1
+    lay_drop XMI1B {0 2 4 6 8 10} 53.1
+    lay_drop XMPB 0 53.1
+    lay_drop XM1  {0 2 4 6 8} 17.975
+    lay_drop XMG2 {0 2 4 6 8} 17.975
+    lay_drop XMV2 {0 2} 17.975
+    lay_drop XMV3 {0 2} 17.975
+
+    # Diodes
+    lay_diode XMNB 1
+    lay_diode XMPB 1
+    lay_diode XMP6 1
+    lay_diode XMVR 1
+    foreach i {1 3 5 7} {lay_diode XMG2 $i}
+    foreach i {1 3 5 7} {lay_diode XMG1 $i}
+    foreach name {XMV1 XMV2 XMV3} {lay_diode $name 1}
+
+    # --------------------------------------------------------------------------
+    # Nets
+    # --------------------------------------------------------------------------
+
+    # ibp: gate bar of the NMOS mirror, out to the left edge
+    lay_gbar XMI2 0.3 [expr {[lay_sx XMVS 1] - 0.2}]
+    lay_via1 0.5 [lay_gy XMI2]
+    lay_rect metal2 0 [expr {[lay_gy XMI2] - 0.15}] 1.0 [expr {[lay_gy XMI2] + 0.15}]
+    lay_label ibp 0 [expr {[lay_gy XMI2] - 0.15}] 1.0 [expr {[lay_gy XMI2] + 0.15}]
+
+    # ibn: gate bar of the PMOS mirror, out to the left edge
+    lay_gbar XMI1A 0.3 [expr {[lay_sx XMI1B 10] - 0.2}]
+    lay_via1 0.5 [lay_gy XMI1A]
+    lay_rect metal2 0 [expr {[lay_gy XMI1A] - 0.15}] 1.0 [expr {[lay_gy XMI1A] + 0.15}]
+    lay_label ibn 0 [expr {[lay_gy XMI1A] - 0.15}] 1.0 [expr {[lay_gy XMI1A] + 0.15}]
+    set x [lay_fx XMVA 0]
+    lay_via1 $x [lay_gy XMVA]
+    lay_m2 $x [lay_gy XMVA] $x [lay_gy XMI1A]
+    lay_via1 $x [lay_gy XMI1A]
+
+    # ok: both inverter gates and both hold switches
+    lay_gbar XMHI2 0.6 [lay_fx XMHI2 0]
+    lay_gbar XMHI1 0.6 [lay_fx XMHE 0]
+    lay_gbar XMHG  0.6 [lay_fx XMHG 1]
+    foreach name {XMHI2 XMHI1 XMHG} {lay_stack 0.8 [lay_gy $name]}
+    lay_m3 0.8 [lay_gy XMHI2] 0.8 [lay_gy XMHG]
+    lay_via2 0.8 27.6
+    lay_rect metal2 0 27.45 0.8 27.75
+    lay_label ok 0 27.45 0.8 27.75
+
+    # okb
+    set x [expr {[lay_fx XMHV 0] - 0.45}]
+    lay_gbar XMHV $x [lay_fx XMHV 0]
+    lay_via1 [lay_sx XMHI2 1] 3.9 v
+    lay_via1 $x [lay_gy XMHV]
+    lay_m2 1.6 3.9 $x 3.9 $x [lay_gy XMHV]
+    lay_via1 [lay_sx XMHI1 1] 40.7 v
+    lay_m2 1.6 40.7 [lay_sx XMHI1 1] 40.7
+    lay_via2 1.6 3.9
+    lay_via2 1.6 40.7
+    lay_m3 1.6 3.9 1.6 40.7
+
+    # in: follower gate, clamp source, hold switch
+    set x [lay_fx XM1 3]
+    lay_gbar XM1 [lay_fx XM1 0] [lay_fx XM1 7]
+    lay_stack $x [lay_gy XM1]
+    lay_bar XMVC {1 3} 31.0
+    lay_via2 $x 31.0
+    lay_via1 [lay_sx XMHE 1] 40.7 v
+    lay_m2 [lay_sx XMHE 1] 40.7 $x 40.7
+    lay_via2 $x 40.7
+    lay_m3 $x [lay_gy XM1] $x 40.7
+    lay_via2 $x 26.6
+    lay_rect metal2 0 26.45 $x 26.75
+    lay_label in 0 26.45 0.8 26.75
+
+    # v1: kept short around M1, M2, I2 and the end of R1
+    set x 6.0
+    lay_via1 [lay_sx XMHV 1] 3.9 v
+    lay_m2 [lay_sx XMHV 1] 3.9 [lay_sx XMHV 1] 6.175
+    lay_gbar XM6 [lay_fx XM6 0] [lay_fx XM2 7]
+    lay_via1 [lay_fx XM2 0] 6.175
+    lay_bar XMI2 {1 3 5} 6.175 $x
+    lay_bar XM1 {1 3 5 7} 21.0 $x
+    lay_stack $x $ry
+    foreach y {6.175 21.0} {lay_via2 $x $y}
+    lay_m3 $x 6.175 $x 21.0
+
+    # vin to the clamp drain
+    lay_bar XMVC {0 2 4} 33.0
+    set x [lay_sx XMVC 4]
+    lay_via2 $x 33.0
+    lay_stack $x 39.675
+    lay_m3 $x 33.0 $x 39.675
+
+    # vr: replica diode, clamp gate, replica feed
+    set x [lay_fx XMVR 0]
+    lay_gbar XMVC [lay_fx XMVC 0] [expr {$x + 0.3}]
+    lay_stack $x [lay_gy XMVR]
+    lay_stack $x [lay_gy XMVC]
+    lay_via1 [lay_sx XMVA 1] 41.6 v
+    lay_m2 $x 41.6 [lay_sx XMVA 1] 41.6
+    lay_via2 $x 41.6
+    lay_m3 $x [lay_gy XMVR] $x 41.6
+
+    # vq: replica source, stack bottom, sink
+    set x [lay_fx XMV3 1]
+    lay_stack $x [lay_gy XMV3]
+    lay_via1 [lay_sx XMVR 0] 30.0 v
+    lay_m2 [lay_sx XMVR 0] 30.0 [lay_sx XMVR 0] 27.5 $x 27.5
+    lay_via2 $x 27.5
+    lay_bar XMVS 1 6.4 $x
+    lay_via2 $x 6.4
+    lay_m3 $x 6.4 $x 27.5
+
+    # vb: second diode to the third ring
+    lay_via1 [lay_fx XMV2 1] [lay_gy XMV2]
+    lay_via1 31.9 17.975
+    lay_m2 [lay_fx XMV2 1] [lay_gy XMV2] 30.6 [lay_gy XMV2] 30.6 17.975 31.9 17.975
+
+    # va: first diode to the second ring
+    set x 25.7
+    lay_gbar XMV1 [lay_fx XMV1 0] 26.0
+    lay_stack $x [lay_gy XMV1]
+    lay_stack $x 17.975
+    lay_m3 $x 17.975 $x [lay_gy XMV1]
+
+    # gc: clamp diodes
+    set x [expr {[lay_sx XMG2 2] + 0.79}]
+    lay_stack $x [lay_gy XMG1]
+    lay_stack $x 17.975
+    lay_m3 $x 17.975 $x [lay_gy XMG1]
+
+    # sense
+    set x 27.2
+    lay_gbar XMP6 [lay_fx XMP6 0] [lay_fx XMP7 0]
+    lay_stack $x [lay_gy XMP6]
+    lay_via1 [lay_sx XM6 1] 4.6 v
+    lay_m2 [lay_sx XM6 1] 4.6 $x 4.6
+    lay_via2 $x 4.6
+    lay_m3 $x 4.6 $x [lay_gy XMP6]
+
+    # flag
+    set x 36.0
+    lay_via1 [lay_sx XMP7 1] 43.4 v
+    lay_m2 [lay_sx XMP7 1] 43.4 $x 43.4
+    lay_gbar XMPU [lay_fx XMPU 0] [lay_fx XMPU 1]
+    lay_via1 [lay_fx XMPU 0] [lay_gy XMPU]
+    lay_m2 [lay_fx XMPU 0] 43.4 [lay_fx XMPU 0] [lay_gy XMPU]
+    lay_via1 [lay_fx XMDP 0] [lay_gy XMDP]
+    lay_m2 [lay_fx XMDP 0] 43.4 [lay_fx XMDP 0] [lay_gy XMDP]
+    lay_via1 [lay_sx XMIR 1] 4.9 v
+    lay_via1 [lay_fx XMDN 0] [lay_gy XMDN]
+    lay_m2 [lay_sx XMIR 1] 4.9 [lay_fx XMDN 0] 4.9 [lay_fx XMDN 0] [lay_gy XMDN]
+    foreach y {4.9 43.4} {lay_via2 $x $y}
+    lay_m3 $x 4.9 $x 43.4
+
+    # dis
+    set x 41.2
+    lay_via1 [lay_sx XMDN 1] 3.9 v
+    lay_m2 [lay_sx XMDN 1] 3.9 $x 3.9
+    lay_via1 [lay_sx XMDP 1] 40.7 v
+    lay_m2 [lay_sx XMDP 1] 40.7 $x 40.7
+    foreach y {3.9 34.5 40.7} {lay_via2 $x $y}
+    lay_m3 $x 3.9 $x 40.7
+    lay_rect metal2 $x 34.25 $width 34.75
+    lay_label dis [expr {$width - 1.0}] 34.25 $width 34.75
+
+    # gate: mirror drains, pull-up, hold, clamp, M1 source and M2 drain.
+    # The trunk is widened because it carries the pass device's gate current.
+    set x [lay_fx XMG2 0]
+    lay_bar XMI1A {1 3 5 7 9} 50.6
+    lay_bar XMI1B {1 3 5 7 9} 50.6
+    lay_m2 [lay_sx XMI1A 9] 50.6 [lay_sx XMI1B 1] 50.6
+    foreach name {XMHG XMPU} {
+        set xs [lay_sx $name 1]
+        lay_stack $xs 42.5
+        lay_via2 $xs 50.6
+        lay_m3 $xs 42.5 $xs 50.6
+    }
+    lay_bar XM2 {1 3 5 7} 5.3 $x
+    lay_via1 11.3 17.975
+    lay_m2 11.3 17.975 $x 17.975
+    lay_via1 $x [lay_gy XMG2]
+    foreach y [list 5.3 17.975 [lay_gy XMG2] 50.6] {lay_via2 $x $y}
+    lay_path metal3 0.8 $x 5.3 $x 50.6
+    lay_rect metal2 [expr {$x - 0.4}] 36.5 $width 38.5
+    lay_rect via2 [expr {$x - 0.3}] 36.7 [expr {$x + 0.3}] 38.3
+    lay_label gate [expr {$width - 1.0}] 36.5 $width 38.5
+
+    # v1c: far end of R1 up to the C1 top plates
+    set x [expr {$rx + 25.75}]
+    lay_stack $x $ry
+    lay_rect metal3 [expr {$x - 0.25}] [expr {$ry - 0.25}] [expr {$x + 0.25}] [expr {$ry + 0.25}]
+    lay_rect via3 [expr {$x - 0.16}] [expr {$ry - 0.16}] [expr {$x + 0.16}] [expr {$ry + 0.16}]
+    lay_rect metal4 [expr {$x - 0.3}] [expr {$ry - 0.5}] [expr {$cx - 20.0}] [expr {$ry + 0.5}]
+
+    # The bottom plates are strapped on metal4 between the columns, so
+    # the two columns of top plates are joined above the array.
+    set ytab [expr {$cy + 26.6}]
+    foreach x [list [expr {$cx - 14.76}] [expr {$cx + 13.3}]] {
+        lay_rect metal4 [expr {$x - 0.26}] [expr {$ytab - 0.2}] [expr {$x + 0.26}] [expr {$ytab + 0.8}]
+    }
+    lay_rect metal4 [expr {$cx - 15.02}] [expr {$ytab + 0.3}] [expr {$cx + 13.56}] [expr {$ytab + 0.8}]
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+# size of a drawn cell in um
+proc lay_size {cell} {
+    load $cell
+    select top cell
+    units microns
+    set size [box size]
+    units default
+    select clear
+    return $size
+}
+
+proc lay_use {cell name x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# The amplifier sits left of the follower, so its output meets the
+# follower's input across a short gap, and the rails run straight through.
+proc draw_isagate_core {} {
+    global lay_names lay_ports
+    array unset lay_names
+    array unset lay_ports
+    array set lay_names {out vea ibn ibn_ea ibp ibp_ea}
+    draw_isagate_ea
+    set ports(XEA) [array get lay_ports]
+    array unset lay_names
+    array unset lay_ports
+    array set lay_names {in vea ibn ibn_buf ibp ibp_buf}
+    draw_isagate_buffer
+    set ports(XBUF) [array get lay_ports]
+    array unset lay_names
+
+    lassign [lay_size isagate_ea] ea_width height
+    set gap 3.0
+    set x0(XEA) 0
+    set x0(XBUF) [expr {$ea_width + $gap}]
+
+    load isagate_core
+    select top cell
+    erase *
+    lay_use isagate_ea XEA 0 0
+    lay_use isagate_buffer XBUF $x0(XBUF) 0
+
+    # Rails and vea across the gap
+    foreach layer {metal1 metal2} {
+        lay_rect $layer [expr {$ea_width - 1.0}] 0 [expr {$x0(XBUF) + 1.0}] 3
+        lay_rect $layer [expr {$ea_width - 1.0}] [expr {$height - 3}] [expr {$x0(XBUF) + 1.0}] $height
+    }
+    lay_m2 [expr {$ea_width - 0.5}] 26.6 [expr {$x0(XBUF) + 0.5}] 26.6
+
+    # Ports of the core over those of the blocks
+    foreach cell {XEA XBUF} {
+        foreach {name box} $ports($cell) {
+            if {$name eq "vea" || ($cell eq "XBUF" && $name in {vin gnd})} {
+                continue
+            }
+            lassign $box x1 y1 x2 y2
+            lay_label $name [expr {$x1 + $x0($cell)}] $y1 [expr {$x2 + $x0($cell)}] $y2
+        }
+    }
+}
+
+if {![info exists lay_procs_only]} {
+    draw_isagate_core
+    load isagate_core
+    gds write build/layout/isagate_core.gds
+    quit -noprompt
+}
