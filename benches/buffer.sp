@@ -3,7 +3,11 @@
 * buffer.sp                     Follower damping, C1 margin and V1 parasitic
 * ==============================================================================
 
+.include $ROOT/design/isagate_bias.sp
 .include $ROOT/design/isagate_core.sp
+.include $ROOT/design/isagate_pass.sp
+.include $ROOT/design/isagate_ladder.sp
+.include $ROOT/design/isagate_level_shifter.sp
 .include $ROOT/design/isagate_regulator.sp
 
 * ------------------------------------------------------------------------------
@@ -31,9 +35,9 @@ COUT   out   0     1u
 RLOAD  out   0     36
 CIBN   ibn_cmp 0   10f
 
-* test currents into the gate and into V1
+* test currents into the gate and into V1, named as in the flat extracted core
 ITG    0     xreg.gate          dc 0 ac 0
-ITV    0     xreg.xcore.xbuf.v1 dc 0 ac 0
+ITV    0     xreg.xcore.xbuf_v1 dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Extraction
@@ -60,7 +64,7 @@ optran 1 1 1 0 1u 0
 op
 let vea_v    = v(xreg.xcore.vea)
 let gate_v   = v(xreg.gate)
-let v1_v     = v(xreg.xcore.xbuf.v1)
+let v1_v     = v(xreg.xcore.xbuf_v1)
 let iload_ma = v(out)/36*1e3
 print vea_v gate_v v1_v iload_ma
 
@@ -95,10 +99,10 @@ ac lin 1 10k 10k
 * two-port solution at 1 MHz
 let w1   = 2*pi*1e6
 let vga  = ac2.v(xreg.gate)
-let v1a  = ac2.v(xreg.xcore.xbuf.v1)
+let v1a  = ac2.v(xreg.xcore.xbuf_v1)
 let via  = ac2.v(xreg.xcore.vea)
 let vgb  = ac3.v(xreg.gate)
-let v1b  = ac3.v(xreg.xcore.xbuf.v1)
+let v1b  = ac3.v(xreg.xcore.xbuf_v1)
 let vib  = ac3.v(xreg.xcore.vea)
 let det  = vga*v1b - vgb*v1a
 let yg   = (v1b - v1a)/det
@@ -113,10 +117,10 @@ let gm2c = wsum - y1
 * same at 100 MHz, only Y1 is kept
 let w2    = 2*pi*1e8
 let vga2  = ac4.v(xreg.gate)
-let v1a2  = ac4.v(xreg.xcore.xbuf.v1)
+let v1a2  = ac4.v(xreg.xcore.xbuf_v1)
 let via2  = ac4.v(xreg.xcore.vea)
 let vgb2  = ac5.v(xreg.gate)
-let v1b2  = ac5.v(xreg.xcore.xbuf.v1)
+let v1b2  = ac5.v(xreg.xcore.xbuf_v1)
 let vib2  = ac5.v(xreg.xcore.vea)
 let da2   = vga2 - via2
 let db2   = vgb2 - vib2
@@ -126,7 +130,7 @@ let y1hf  = -da2/det22
 * same at 10 kHz, where the real part of Y1 is the drain conductance at V1
 let da3   = ac6.v(xreg.gate) - ac6.v(xreg.xcore.vea)
 let db3   = ac7.v(xreg.gate) - ac7.v(xreg.xcore.vea)
-let det23 = db3*ac6.v(xreg.xcore.xbuf.v1) - da3*ac7.v(xreg.xcore.xbuf.v1)
+let det23 = db3*ac6.v(xreg.xcore.xbuf_v1) - da3*ac7.v(xreg.xcore.xbuf_v1)
 let g1    = real(-da3/det23)
 
 * element values

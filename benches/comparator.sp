@@ -213,7 +213,15 @@ if ramp_low > low
   let decision_errors = decision_errors + 1
   echo "wrong decision at the start of the offset ramp"
 end
+* A ramp that never turns out high counts as a wrong decision, and the
+* offset is then taken at the end of the ramp.
+let t_trip = 0
 meas tran t_trip when v(out)=$&mid rise=1 from=94.7u to=155u
+if t_trip = 0
+  let decision_errors = decision_errors + 1
+  echo "no decision turned high on the offset ramp"
+  let t_trip = 154.6e-6
+end
 let t_trip_edge = 0.5e-6 + floor((t_trip - 0.5e-6) * 1e6) * 1e-6
 let t_sample    = t_trip_edge - 2e-9
 let t_sample_lo = t_trip_edge - 1e-6 - 2e-9

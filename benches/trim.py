@@ -27,7 +27,7 @@ SUPPLY_STEP = 0.05
 NOMINAL = 1.8
 BITS = 5
 
-LEVELS = ("isagate_core.sp", "isagate_regulator.sp", "isagate_top.sp")
+LEVELS = ("isagate_regulator.sp", "isagate_top.sp")
 
 DECISION = re.compile(r"^decision\s+code\s*=\s*(\S+)\s+cmp\s*=\s*(\S+)\s*$")
 CHECK = re.compile(
