@@ -43,6 +43,11 @@ XREG   vin 0 vout vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 VINJ   fb tap DC 0 AC 1
 
+* start the solver near the regulated state, since at light load on slow,
+* cold silicon Newton and gmin stepping do not find it from zero
+.nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
+.nodeset v(xreg.gate)={vdd-1.0} v(xreg.xcore.vea)={vdd-1.9}
+
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0

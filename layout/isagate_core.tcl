@@ -234,20 +234,13 @@ proc lay_tie {name i j} {
         [expr {max($x + 0.115, [lay_fx $name $j] + $half)}] $y2
 }
 
-# ------------------------------------------------------------------------------
-# Error amplifier
-# ------------------------------------------------------------------------------
-
-proc draw_isagate_ea {} {
+# Empty cell with the ground rail along its foot and the vin rail along its top
+proc lay_cell {cell width height} {
     global lay_dev
     array unset lay_dev
-    load isagate_ea
+    load $cell
     select top cell
     erase *
-    set width  158.0
-    set height 56.0
-
-    # Supply rails
     foreach {y1 y2} [list 0 3 [expr {$height - 3}] $height] {
         lay_rect metal1 0 $y1 $width $y2
         lay_rect metal2 0 $y1 $width $y2
@@ -255,6 +248,16 @@ proc draw_isagate_ea {} {
     }
     lay_label gnd 0 0 $width 3
     lay_label vin 0 [expr {$height - 3}] $width $height
+}
+
+# ------------------------------------------------------------------------------
+# Error amplifier
+# ------------------------------------------------------------------------------
+
+proc draw_isagate_ea {} {
+    set width  158.0
+    set height 56.0
+    lay_cell isagate_ea $width $height
 
     # --------------------------------------------------------------------------
     # Placement
@@ -524,22 +527,9 @@ proc draw_isagate_ea {} {
 # ------------------------------------------------------------------------------
 
 proc draw_isagate_buffer {} {
-    global lay_dev
-    array unset lay_dev
-    load isagate_buffer
-    select top cell
-    erase *
     set width  115.5
     set height 56.0
-
-    # Supply rails
-    foreach {y1 y2} [list 0 3 [expr {$height - 3}] $height] {
-        lay_rect metal1 0 $y1 $width $y2
-        lay_rect metal2 0 $y1 $width $y2
-        lay_rect via1 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
-    }
-    lay_label gnd 0 0 $width 3
-    lay_label vin 0 [expr {$height - 3}] $width $height
+    lay_cell isagate_buffer $width $height
 
     # --------------------------------------------------------------------------
     # Placement
