@@ -43,10 +43,16 @@ XREG   vin 0 vout vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 VINJ   fb tap DC 0 AC 1
 
-* start the solver near the regulated state, since at light load on slow,
-* cold silicon Newton and gmin stepping do not find it from zero
+* start the solver near the regulated state
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
 .nodeset v(xreg.gate)={vdd-1.0} v(xreg.xcore.vea)={vdd-1.9}
+
+* 10 GOhm from every node to ground. Nodes held only by leakage, in the
+* disabled comparator and the follower's clamps, kept the operating point from
+* converging at light load on the extracted core at ss_cold. The shunts load
+* the ladder's taps and lift VOUT by about 0.25%, which the loop gain does not
+* notice, so they are used here and in no testbench that measures accuracy.
+.options rshunt=1e10
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

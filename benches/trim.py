@@ -236,6 +236,12 @@ RTGT    vtgt_s   vtgt    10k
 XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out isagate_top
 CCMPOUT cmp_out 0 5f
 
+* An idle event-driven instance is kept so that each DC sweep point is solved
+* from its neighbour. In HSPICE compatibility mode ngspice restarts the
+* operating point search at every point of an analog-only sweep.
+AHOLD   hold     dhold
+.model  dhold    d_pullup
+
 * start the solver from the regulated state, as the testbench fixture does
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
 .nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.xreg.xcore.vea)={{vin_dc-1.9}}
@@ -243,6 +249,8 @@ CCMPOUT cmp_out 0 5f
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
+* An XSPICE instance lowers trtol to 1 for the whole circuit, so the default is restored.
+set xtrtol=7
 set temp = {TRIM_TEMP}
 {control}
 .endc

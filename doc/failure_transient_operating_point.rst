@@ -12,11 +12,31 @@ was far from the regulated state that the solver reached easily at 5.0 V.
 
 Every check now starts from the regulated state at the trim supply of
 5.0 V, where the nodesets fit, and reaches 3.0 V and 5.5 V by a DC sweep of
-VIN in 0.05 V steps, so each point starts from its converged neighbour.
-Steps of 0.25 V still lost convergence near 3.0 V at ss_cold and in one
-mismatch sample at ff_hot (``make crossings`` on commit 0646fca). The
-transient fallback is switched off (``optran 1 1 1 0 1u 0``) in the trim
+VIN in 0.05 V steps. The sweep alone did not make each point start from its
+neighbour. In HSPICE compatibility mode, which the pass device's model bin
+needs, ngspice 45 solves every point of an analog-only DC sweep as a fresh
+operating point from junction initialisation. Every point then needed gmin
+stepping, a run took about 10 minutes, and one mismatch sample at ss_cold
+still stopped at 3.65 V. The testbench now holds one idle XSPICE pull-up,
+which moves the sweep onto ngspice's mixed-signal path, where Newton starts
+from the previous point. Because an XSPICE instance lowers the transient
+truncation tolerance for the whole circuit, the default (``xtrtol`` 7) is
+set again. The failing sample then passed in 71 s instead of failing after
+584 s, and another sample gave the same checks within 10 uV in 65 s instead
+of 551 s. Only the start and the first two steps of each sweep still use
+gmin stepping, and no check is taken there.
+
+The transient fallback is switched off (``optran 1 1 1 0 1u 0``) in the trim
 testbench and in every testbench built on .op or .dc, so a point that does
 not converge stops the run with ngspice's error. The trim measurement also
-refuses any log that shows the fallback or a failed operating point, which
-``tests/test_trim_measure.py`` checks with such a log.
+refuses any log that shows the fallback or a failed operating point, and any
+check whose VIN differs from the supply it names, which
+``tests/test_trim_measure.py`` checks with such logs.
+
+The stability testbench met the same kind of failure on the extracted core,
+as a single operating point at 50 and 100 uA at ss_cold that neither gmin
+nor source stepping found from the nodesets. Nodes held only by leakage in
+the disabled comparator and in the follower's clamps are the cause; with
+10 GOhm from every node to ground (``rshunt``) every load converges. The
+shunts load the ladder and lift VOUT by 4.4 mV at ss_cold, which does not
+matter to the loop gain, so only the stability testbench uses them.

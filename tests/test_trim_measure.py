@@ -120,3 +120,13 @@ def test_out_of_order_trial_fails():
 def test_failed_ngspice_fails(tmp_path):
     with pytest.raises(trim.MeasureError):
         trim.run(ROOT, tmp_path, tmp_path / "missing_header.spice", tmp_path / "missing_netlist.spice", 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def test_deck_sweeps_from_neighbour(tmp_path):
+    # without an event-driven instance every sweep point is a fresh operating point
+    text = trim.deck(ROOT, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
+    assert "d_pullup" in text
+    assert "set xtrtol=7" in text

@@ -34,7 +34,7 @@ hand-written SPICE subcircuit in `design/`, except the ladder, which
 | Bias, start-up and supply monitor | isagate_bias | design/isagate_bias.sp |
 | Error amplifier | isagate_ea | design/isagate_ea.sp |
 | Super source follower | isagate_buffer | design/isagate_buffer.sp |
-| Core (EA and follower) | isagate_core | design/isagate_core.sp |
+| Core (EA and follower), drawn | isagate_core | design/isagate_core.sp, layout/isagate_core.tcl |
 | Pass device | isagate_pass | design/isagate_pass.sp |
 | Ladder and tap selector | isagate_ladder | design/isagate_ladder.sp (generated) |
 | Level shifter | isagate_level_shifter | design/isagate_level_shifter.sp |
@@ -111,15 +111,20 @@ The design review of the plan, with the run that covers each finding, is in
 
 ## 5. Use
 
-The tools are ngspice, Icarus Verilog, GNU make, Python 3 with venv, and
-`signoff`. Two commands set up and run the main job and the tests:
+The tools are ngspice, Icarus Verilog, Magic with the sky130A set-up under
+PDK_ROOT, GNU make, Python 3 with venv, and `signoff`. KLayout's Python
+module ($PYTHON_EXE) draws the layout plot. Two commands set up and run the
+main job and the tests:
 
 ```
 make top      # whole macro at tt: power-up, trim search through d_cosim, 50 mA
 make test     # unit tests of the trim measurement and the trim search
 ```
 
-`make sim BENCH=stability` runs one testbench at one corner (CORNER=tt by
-default), `make signoff` runs the whole sign-off, `make trim-codes` runs the
-trim search on transistors for four targets, and `make plots` remakes the
+`make layout` draws the core into build/layout/isagate_core.gds, and every
+simulation target makes it first. `make sim BENCH=stability` runs one
+testbench at one corner (CORNER=tt by default), `make signoff` runs the whole
+sign-off, `make trim-codes` runs the trim search on transistors for four
+targets, `make crossings` runs the corner crossings and the mismatch at the
+extremes into doc/crossings.rst (outside CI), and `make plots` remakes the
 plots. CI runs `.ci/run`.
