@@ -47,9 +47,8 @@ VINJ   fb tap DC 0 AC 1
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
 .nodeset v(xreg.gate)={vdd-1.0} v(xreg.xcore.vea)={vdd-1.9}
 
-* 10 GOhm from every node to ground. Nodes held only by leakage, in the
-* disabled comparator and the follower's clamps, kept the operating point from
-* converging at light load on the extracted core at ss_cold. The shunts load
+* 10 GOhm from every node to ground. Without them the operating point did not
+* converge at 50 and 100 uA on the extracted core at ss_cold. The shunts load
 * the ladder's taps and lift VOUT by about 0.25%, which the loop gain does not
 * notice, so they are used here and in no testbench that measures accuracy.
 .options rshunt=1e10

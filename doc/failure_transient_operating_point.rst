@@ -35,8 +35,10 @@ check whose VIN differs from the supply it names, which
 
 The stability testbench met the same kind of failure on the extracted core,
 as a single operating point at 50 and 100 uA at ss_cold that neither gmin
-nor source stepping found from the nodesets. Nodes held only by leakage in
-the disabled comparator and in the follower's clamps are the cause; with
-10 GOhm from every node to ground (``rshunt``) every load converges. The
+nor source stepping found from the nodesets. The node behind it was not
+isolated. Nodesets for the nodes of any one block did not help, while
+nodesets for every node, taken from the solution at 200 uA, did, and so did
+10 GOhm from every node to ground (``rshunt``), with which every load
+converges. The
 shunts load the ladder and lift VOUT by 4.4 mV at ss_cold, which does not
 matter to the loop gain, so only the stability testbench uses them.
