@@ -173,3 +173,158 @@ a failure note in doc/, cited below by its title, with the cause and fix.
   monitor had hysteresis and a keeper, and a disabled comparator could power
   up with its hold latch balanced and 300 uA flowing
   ("Operating point of the whole regulator").
+
+5. Review of the first cut
+--------------------------
+
+The first cut met every locked row on schematics at the four corners. Its
+waveforms, and its testbenches run at the crossings of the specification's
+ranges, were then examined, and the findings below came out of that
+examination. Each is fixed in the circuit or the testbench, and each names
+the run that covers it, with the figure before and after the fix. Figures
+marked extracted come from the drawn core (section 6), in the clean-clone
+run of ``.ci/run`` on commit 230c6b0 (2026-12-24, 1021 s wall on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Before and after
+   * - C1
+     - Top testbench at ss_cold, 10 mA. When CMP_EN rises the comparator's
+       tail and input pair wake up, the sense tap, which is also fb at code
+       16, jumps from 1.20 V to about 1.27 V, and VOUT falls to 1.722 V.
+     - serious
+     - The preamplifier stays biased while disabled, with its tail fed from
+       the bias current, so the pair's sources keep their operating voltage.
+       An input select parks the pair's gate on inm while disabled, so the
+       tap sees only the difference between sense and inm at enable. Only
+       the second stage is switched by the enable. The preamplifier adds
+       4 uA to the quiescent current (note "Comparator enable pulling the
+       feedback tap").
+     - Project row comparator_wake of the top testbench at every corner:
+       VOUT moves less than 3.6 mV between CMP_EN rising and the first code
+       step.
+     - Before (commit cb4b757, schematic): 65.9 mV at tt, 81.2 mV at
+       ss_cold, 62.1 mV at ff_cold, 53.2 mV at ff_hot. After: 0.084 mV at tt, 0.233 mV at ss_cold, 0.103 mV at ff_cold and 0.093 mV at ff_hot, extracted.
+   * - C2
+     - Startup testbench, every corner, both ramps and both capacitors.
+       With no load the pass device is off and only the ladder's 5 uA
+       discharges Cout, so VOUT stays 1.7 to 5.4% high for about 13 ms. The
+       testbench printed settling times of 0 to 26 us, taken at the last
+       crossing of the band on the way up.
+     - serious
+     - The testbench prints vout_settle_us only when VOUT ends inside
+       1.8 V +/- 1%, as the time after which it stays there. An output
+       discharge (20/0.5 um NMOS in series with 1.2 kOhm of res_high_po in
+       isagate_pass) is switched by an inverter on the follower's pull-up
+       flag, so it conducts only while the loop holds the pass device off.
+       The inverter carries no static current (note "Output held high after
+       power-up").
+     - Project row vout_settle: inside the band within 200 us of the ramp's
+       end, no load, both ramps, 0.7 and 1.3 uF, every corner.
+     - Before (commit cb4b757): no run settled, VOUT 1.831 to 1.897 V at
+       300 us. After: VOUT inside the band within 49.8 us at most (ss_cold, 1.3 uF, 10 us ramp) and a peak of 1.832 V at most, extracted. When 50 mA is released to no load (commit
+       0646fca, ff_cold), the overshoot is 7 to 11 mV with and without the
+       discharge, and VOUT stays inside the band.
+   * - C3
+     - Loads between the locked points. From 50 to 200 uA the crossover
+       (15 to 35 kHz) sits among the lead-lag poles and zeros, and the phase
+       margin has a broad minimum of 48 to 49 degrees at every corner.
+     - moderate
+     - The two lead-lag sections are spread a factor of 25 apart (first
+       pole near 8 kHz with its zero near 24 kHz, second pole near 200 kHz
+       with its zero near 590 kHz). The minimum is now set by the first
+       section's lag at the light-load crossover of 12 to 35 kHz. The locked
+       rows sweep 50 and 200 uA.
+     - Locked rows phase_margin and gate_pole at 50 uA to 50 mA, both
+       capacitors, both ESR values, four corners.
+     - Before: 49.1 degrees (ss_cold, 50 uA, first cut). After: 54.5 degrees
+       on the schematic (commit 0646fca), 55.1 degrees (ss_cold, 50 uA, 1.3 uF, 10 mOhm) extracted. The design
+       target was 50 degrees after extraction.
+   * - C4
+     - Trim testbench, mismatch sample 8 at ff with res and cap low and
+       VCORE 1.62 V. The check at 3.0 V, -40 C and no load fell back to a
+       transient operating point, with the gate at VIN and VOUT held at
+       1.855 V by Cout, and the testbench printed an error of 3.045%.
+     - serious
+     - The transient fallback is off in every testbench built on .op or
+       .dc. The trim checks start from the regulated state at 5.0 V, where
+       the nodesets fit, and reach 3.0 and 5.5 V by DC sweeps in 0.05 V
+       steps that continue from the neighbouring point. The measurement
+       refuses a log with a fallback, a failed point or a check solved at
+       another supply, and unit tests hold such logs (note "Trim checks on a
+       transient operating point").
+     - Locked rows trimmed_accuracy and trimmed_accuracy_mismatch;
+       tests/test_trim_measure.py.
+     - Before: a false 3.045%. After: 0.23 to 0.26% at the four corners and 0.56% at most over 8 mismatch samples at tt, extracted, with every check a converged DC point.
+   * - C5
+     - This document cited the failure notes by file name.
+     - minor
+     - Each note is cited by its title (section 4).
+     - This document.
+     - Done.
+
+6. The drawn core
+-----------------
+
+The error amplifier and the follower are drawn as one cell, isagate_core,
+by layout/isagate_core.tcl, which places the kit's device generators and
+wires them itself. The cell is 276.5 by 56 um. The amplifier (158 by 56 um)
+sits left of the follower (115.5 by 56 um), so its output meets the
+follower's input across a 3 um gap and both rails run straight through.
+
+The amplifier's input pair is one row of 18 fingers in its own well on the
+tail, with a dummy at each end and the pair in ABBA ABBA order. The folding
+mirror is one four-finger row in XYYX order under the pair, with the
+cascodes mirrored on either side of it, and the tail is split into two
+halves around its reference diode. In the follower, I1 is split around its
+reference diode, and M1, M2, I2 and the end of R1 sit together at the left
+of the cell, so that V1 stays short. Every device group has its own guard
+ring. The comparator and power-up repairs stay outside the core, in
+isagate_comparator and isagate_pass, while the flag inverter that switches
+the discharge is part of the follower and is drawn.
+
+The table below gives what extraction did to the figures that the core
+sets. The schematic column is the same circuit without wire loads, from
+``signoff sim`` on the commits named. The extracted column comes from the
+clean-clone run of ``.ci/run`` on commit 230c6b0, where every testbench that
+holds the core simulates its extracted netlist (capacitance only) and the
+other blocks as schematics. Signoff's own table marks these rows "on the
+schematic", because the other blocks are not drawn. The lowest phase margin
+at 50 mA fell from 65.5 degrees on the schematic to 59.8 degrees (ff_cold),
+and the V1 parasitic at tt rose from 53 to 73 fF, while the light-load
+minimum stayed above the 50 degree target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Limit
+   * - Phase margin, lowest of 50 uA to 50 mA, four corners
+     - 54.5 deg (commit 0646fca)
+     - 55.1 deg (ss_cold, 50 uA)
+     - 45 deg
+   * - Gate pole over crossover, lowest
+     - 8.38 (ff_cold, 50 mA, commit 0646fca)
+     - 8.32 (ff_cold, 50 mA)
+     - 1
+   * - C1 margin, lowest of four corners
+     - 4.70 (ff_cold, commit 230c6b0)
+     - 4.47 (ff_cold)
+     - 1
+   * - C1 over the V1 parasitic, lowest of four corners
+     - 84.9 (ff_cold, commit 230c6b0)
+     - 64.0 (ff_cold)
+     - 10
+   * - Undershoot, 1 to 50 mA in 1 us, highest
+     - 12.0 mV (ss_cold, commit 0646fca)
+     - 12.5 mV (ss_cold)
+     - 90 mV

@@ -64,26 +64,47 @@ The trim search walks the code one step a clock and waits 32 clocks before
 each sample. The settle count is sized for 32 us at 1 MHz. At a faster clock
 the output has not settled at the sample, and a bit can be cleared wrongly.
 
-## 3. Results at typical
+## 3. Results
 
-The table below gives the figures at tt (5.0 V, 27 C) from `signoff run
-signoff/isagate.toml` on commit 17623c5 (2026-12-24), on schematics with
-junction areas and estimated wire loads. No block is extracted yet.
+The table below gives the figures at tt (5.0 V, 27 C) and the worst of the
+four locked corners, from the clean-clone run of `.ci/run` on commit 230c6b0
+(2026-12-24). Figures marked extracted come from testbenches that hold the
+drawn core as its extracted netlist (capacitance only), with the other
+blocks as schematics with junction areas and estimated wire loads. Signoff's
+own table marks them "on the schematic", because those other blocks are not
+drawn. Figures marked schematic come from block testbenches that do not
+hold the core.
 
-| Figure | tt | Worst of four corners | Limit |
-|---|---|---|---|
-| Phase margin, 0 to 50 mA, 0.7 to 1.3 uF, 10 to 100 mOhm | 49.3 deg | 49.2 deg (ss_cold, 0.1 mA) | 45 deg min |
-| Gate pole over crossover | 10.3 | 8.6 (ff_cold, 50 mA) | 1 min |
-| Output error after trim, supply, temperature, load | 0.245% | 0.25% (ss_cold) | 1% |
-| Output error after trim, 8 mismatch samples | 0.48% | | 1% |
-| Output error before trim (code 16) | 0.46% | 1.14% (mismatch sample) | 6% |
-| Load regulation, 3.0 V, -40 C | 0.21% | 0.21% | 1% |
-| Undershoot, 1 to 50 mA in 1 us | 12.8 mV | 14.6 mV (ss_cold) | 90 mV |
-| PSRR at 10 kHz, 50 mA | 57.8 dB | 56.0 dB (ff_hot) | 40 dB min |
-| Quiescent current, no load, in regulation | 54.5 uA | | 80 uA (stretch 40 uA, missed) |
-| Whole circuit, power-up, trim search, 50 mA | 0.149%, code 15 | 0.155% (ss_cold) | 1% |
-| VOUT peak at power-up | 1.889 V | 1.900 V (ff_cold) | 1.98 V (project row) |
-| Trim step | 0.400% | 0.398 to 0.403% | 0.39 to 0.41% (project rows) |
+| Figure | tt | Worst of four corners | Netlist | Limit |
+|---|---|---|---|---|
+| Phase margin, 0 to 50 mA, 0.7 to 1.3 uF, 10 to 100 mOhm | 55.3 deg | 55.1 deg (ss_cold, 50 uA) | extracted | 45 deg min |
+| Gate pole over crossover | 9.8 | 8.3 (ff_cold, 50 mA) | extracted | 1 min |
+| C1 margin of the follower | 5.10 | 4.47 (ff_cold) | extracted | 1 min |
+| C1 over the V1 parasitic | 71.5 | 64.0 (ff_cold) | extracted | 10 min |
+| Output error after trim, supply, temperature, load | 0.232% | 0.256% (ff_cold) | extracted | 1% |
+| Output error after trim, 8 mismatch samples | 0.557% | | extracted | 1% |
+| Output error before trim (code 16) | 0.465% | 0.615% (ff_hot), 0.653% (mismatch sample) | extracted | 6% |
+| Load regulation, 3.0 V, -40 C | 0.203% | 0.209% (ss_cold) | extracted | 1% |
+| Undershoot, 1 to 50 mA in 1 us | 11.2 mV | 12.5 mV (ss_cold) | extracted | 90 mV |
+| PSRR at 10 kHz, 50 mA | 55.0 dB | 53.9 dB (ff_hot) | extracted | 40 dB min |
+| Quiescent current, no load, in regulation | 58.4 uA | | extracted | 80 uA (stretch 40 uA, missed) |
+| Whole circuit, power-up, trim search, 50 mA | 0.142% | 0.237% (ss_cold) | extracted | 1% |
+| VOUT peak at power-up | 1.829 V | 1.832 V (ff_hot) | extracted | 1.98 V (project row) |
+| VOUT inside 1% after the supply ramp | 37.4 us | 49.8 us (ss_cold) | extracted | 200 us (project row) |
+| VOUT shift at comparator enable | 0.084 mV | 0.233 mV (ss_cold) | extracted | 3.6 mV (project row) |
+| Trim step | 0.400% | 0.398 to 0.403% | schematic | 0.39 to 0.41% (project rows) |
+| Level shifter delay, 3.0 and 5.5 V | 5.7 ns | 6.0 ns (ff_hot, 3.0 V) | schematic | 100 ns (project row) |
+| Wrong comparator decisions | 0 | 0 | schematic | 0 (project row) |
+
+The drawn core (isagate_core, 276.5 by 56 um) passes DRC in the kit's
+KLayout deck and in Magic's full rules, and its LVS matches, in the same
+run. Its own configuration holds C1 over the extracted V1 parasitic at 64.0
+at least (ff_cold) against a limit of 10. The plot below is drawn from the
+GDS by `doc/plots/layout.py` (`make plots`). The error amplifier sits on the
+left, with its lead-lag capacitors along the top, and the follower with C1
+on the right.
+
+![Layout of the core](doc/plots/core_layout.png)
 
 The loop gain at tt with 0.7 uF and 10 mOhm, and a power-up from 0 V, come
 from `make plots` (`doc/plots/plot.py`).
@@ -96,17 +117,22 @@ from `make plots` (`doc/plots/plot.py`).
 
 The project is judged by `signoff`, a sign-off command installed on the
 machine, which this project needs. Only its last line SIGNOFF PASS means
-signed off. The sign-off run above took 563 s of wall time on 8 cores. The
-whole of `.ci/run` on a clean clone of commit ca6dbe2 (packages, tests and
-sign-off, same figures) took 502 s and ended SIGNOFF OPEN.
-Every transistor row of the specification is met at the four corners. The
+signed off. The whole of `.ci/run` on a clean clone of commit 230c6b0
+(packages, tests and sign-off of both configurations, same figures) took
+1021 s of wall time on 8 cores. The core's configuration ended SIGNOFF PASS.
+The regulator's ended SIGNOFF OPEN: every transistor row of the
+specification is met at the four corners, with the core extracted, and the
 rows and parts not built yet (the real-number model, the logic's own bench
-and reset test, its flow, the drawn core and the planted faults) are listed
-in `signoff/pending`, which CI prints. While they stand, the verdict is not
-SIGNOFF PASS.
+and reset test, its flow, and the model and logic faults) are listed in
+`signoff/pending`, which CI prints. While they stand, the verdict is not
+SIGNOFF PASS. Two planted faults are caught in that run: a via left out of
+the follower's V1 in the layout script (by LVS) and crossed enable lines on
+the comparator's input select (by its decision row).
 
-The design review of the plan, with the run that covers each finding, is in
-`doc/design_review.rst`. Design failures met on the way have short notes in
+The design review of the plan and of the first cut, with the run that covers
+each finding and what extraction did, is in `doc/design_review.rst`. The
+corner crossings and the mismatch at the extremes are in `doc/crossings.rst`.
+Design failures met on the way have short notes in
 `doc/`.
 
 ## 5. Use
