@@ -9,18 +9,25 @@ VIN    vin  0 {vdd}
 ILOAD  vout 0 0
 COUT   vout 0 1u
 
+* An idle event-driven instance is kept so that each DC sweep point is solved
+* from its neighbour. In HSPICE compatibility mode ngspice restarts the
+* operating point search at every point of an analog-only sweep.
+AHOLD  hold  dhold
+.model dhold d_pullup
+
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
 save vin vout xdut.xreg.xcore.vea xdut.xreg.gate
-dc ILOAD 0 50m 50m
-let vout_0mA     = v(vout)[0]
-let vout_50mA    = v(vout)[1]
-let vea_0mA      = v(xdut.xreg.xcore.vea)[0]
-let vea_50mA     = v(xdut.xreg.xcore.vea)[1]
-let gate_0mA     = v(xdut.xreg.gate)[0]
-let gate_50mA    = v(xdut.xreg.gate)[1]
-let headroom_vea = v(vin)[1] - vea_50mA
+* From full load down in small steps, as in the untrimmed testbench
+dc ILOAD 50m 0 -1m
+let vout_0mA     = v(vout)[50]
+let vout_50mA    = v(vout)[0]
+let vea_0mA      = v(xdut.xreg.xcore.vea)[50]
+let vea_50mA     = v(xdut.xreg.xcore.vea)[0]
+let gate_0mA     = v(xdut.xreg.gate)[50]
+let gate_50mA    = v(xdut.xreg.gate)[0]
+let headroom_vea = v(vin)[0] - vea_50mA
 
 let error_pct = abs(vout_50mA/vout_0mA - 1)*100
 print vout_0mA vout_50mA vea_0mA vea_50mA gate_0mA gate_50mA headroom_vea

@@ -9,16 +9,24 @@ VIN    vin  0 {vdd}
 ILOAD  vout 0 0
 COUT   vout 0 1u
 
+* An idle event-driven instance is kept so that each DC sweep point is solved
+* from its neighbour. In HSPICE compatibility mode ngspice restarts the
+* operating point search at every point of an analog-only sweep.
+AHOLD  hold  dhold
+.model dhold d_pullup
+
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
 save vout xdut.xreg.xcore.vea xdut.xreg.gate
-dc ILOAD 0 50m 10m
-let vout_0mA  = v(vout)[0]
-let vout_10mA = v(vout)[1]
-let vout_50mA = v(vout)[5]
-let vea_50mA  = v(xdut.xreg.xcore.vea)[5]
-let gate_50mA = v(xdut.xreg.gate)[5]
+* From full load down, since a mismatch sample at ss_cold found no operating
+* point at no load from the nodesets
+dc ILOAD 50m 0 -1m
+let vout_0mA  = v(vout)[50]
+let vout_10mA = v(vout)[40]
+let vout_50mA = v(vout)[0]
+let vea_50mA  = v(xdut.xreg.xcore.vea)[0]
+let gate_50mA = v(xdut.xreg.gate)[0]
 let error_pct = vecmax(abs(v(vout)/1.8 - 1))*100
 
 print vout_0mA vout_10mA vout_50mA vea_50mA gate_50mA

@@ -26,6 +26,13 @@ set again. The failing sample then passed in 71 s instead of failing after
 of 551 s. Only the start and the first two steps of each sweep still use
 gmin stepping, and no check is taken there.
 
+The untrimmed and load regulation testbenches sweep the load and met the
+same restart. One mismatch sample at ss_cold found no operating point at no
+load from the nodesets (``make crossings`` on commit b40370a). Both now hold
+the same idle instance and sweep from 50 mA down to no load in 1 mA steps,
+so the no-load point continues from its neighbours. The sample then passed,
+and the nominal figures at ss_cold moved by less than 0.001%.
+
 The transient fallback is switched off (``optran 1 1 1 0 1u 0``) in the trim
 testbench and in every testbench built on .op or .dc, so a point that does
 not converge stops the run with ngspice's error. The trim measurement also
