@@ -28,7 +28,7 @@ gmin stepping, and no check is taken there.
 
 The untrimmed and load regulation testbenches sweep the load and met the
 same restart. One mismatch sample at ss_cold found no operating point at no
-load from the nodesets (``make crossings`` on commit b40370a). Both now hold
+load from the nodesets (``make crossings`` on commit a2a6658). Both now hold
 the same idle instance and sweep from 50 mA down to no load in 1 mA steps,
 so the no-load point continues from its neighbours. The sample then passed,
 and the nominal figures at ss_cold moved by less than 0.001%.
