@@ -183,7 +183,7 @@ ranges, were then examined, and the findings below came out of that
 examination. Each is fixed in the circuit or the testbench, and each names
 the run that covers it, with the figure before and after the fix. Figures
 marked extracted come from the drawn core (section 6), in the clean-clone
-run of ``.ci/run`` on commit 230c6b0 (2026-12-24, 1021 s wall on 8 cores).
+run of ``.ci/run`` on commit 334a3ab (2026-12-24, 1038 s wall on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ run of ``.ci/run`` on commit 230c6b0 (2026-12-24, 1021 s wall on 8 cores).
        transient operating point").
      - Locked rows trimmed_accuracy and trimmed_accuracy_mismatch;
        tests/test_trim_measure.py.
-     - Before: a false 3.045%. After: 0.23 to 0.26% at the four corners and 0.56% at most over 8 mismatch samples at tt, extracted, with every check a converged DC point.
+     - Before: a false 3.045%. After: 0.23 to 0.26% at the four corners and 0.56% at most over 8 mismatch samples at tt, extracted, with every check a converged DC point. At the five crossings the trim testbench gives 0.22 to 0.35%, and 8 mismatch samples give 0.50% at most at ss_cold and 0.44% at ff_hot (``make crossings`` on commit 334a3ab).
    * - C5
      - This document cited the failure notes by file name.
      - minor
@@ -293,7 +293,7 @@ the discharge is part of the follower and is drawn.
 The table below gives what extraction did to the figures that the core
 sets. The schematic column is the same circuit without wire loads, from
 ``signoff sim`` on the commits named. The extracted column comes from the
-clean-clone run of ``.ci/run`` on commit 230c6b0, where every testbench that
+clean-clone run of ``.ci/run`` on commit 334a3ab, where every testbench that
 holds the core simulates its extracted netlist (capacitance only) and the
 other blocks as schematics. Signoff's own table marks these rows "on the
 schematic", because the other blocks are not drawn. The lowest phase margin

@@ -50,6 +50,16 @@ proc lay_fet {name kind x y w l nf {flip 0} {guard 0}} {
         flip $flip gy $gy]
 }
 
+# Devices side by side from x, each "name w l nf", with gap between them.
+# Returns the x where the next device would start.
+proc lay_row {kind x y gap devices {flip 0} {guard 0}} {
+    foreach {name w l nf} $devices {
+        lay_fet $name $kind $x $y $w $l $nf $flip $guard
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + $gap}]
+    }
+    return $x
+}
+
 proc lay_get {name key} {
     global lay_dev
     return [dict get $lay_dev($name) $key]
@@ -264,8 +274,7 @@ proc draw_isagate_ea {} {
     # --------------------------------------------------------------------------
 
     # PMOS row under the vin rail, gates down
-    set x 1.5
-    foreach {name w l nf} {
+    set x [lay_row p 1.5 48.6 0.7 {
         XMBP  1   1   1
         XMBO  4   1   1
         XMTA  4   2   8
@@ -274,10 +283,7 @@ proc draw_isagate_ea {} {
         XMA   4   4   3
         XMC   4   4   2
         XMSL  1.4 0.5 1
-    } {
-        lay_fet $name p $x 48.6 $w $l $nf 1
-        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
-    }
+    } 1]
     set pright [expr {$x - 0.7 + 0.525}]
     lay_ring n 0.975 47.585 $pright 53.3
     lay_rect nwell 0.5 47.11 [expr {$pright + 0.475}] 53.775
@@ -536,8 +542,7 @@ proc draw_isagate_buffer {} {
     # --------------------------------------------------------------------------
 
     # NMOS row on the ground rail
-    set x 4.6
-    foreach {name w l nf} {
+    set x [lay_row n 4.6 3.4 0.7 {
         XMHI2 1   0.5 1
         XMHV  1   0.5 1
         XM6   2.5 0.5 1
@@ -547,10 +552,7 @@ proc draw_isagate_buffer {} {
         XMIR  4   2   1
         XMVS  4   2   1
         XMDN  1   0.5 1
-    } {
-        lay_fet $name n $x 3.4 $w $l $nf
-        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
-    }
+    }]
     set nright [expr {$x - 0.7 + 0.525}]
     lay_ring p 4.075 2.6 $nright 9.5
     lay_strap 3.93 [expr {$nright + 0.145}] 2.6
@@ -567,20 +569,15 @@ proc draw_isagate_buffer {} {
     lay_m3 4.3 1.5 4.3 28.975
 
     # PMOS in wells of their own, source on the ring
-    set x 4.6
-    foreach {name w l nf} {
+    set x [lay_row p 4.6 18.63 4.1 {
         XM1   5 0.5 8
         XMG2  5 0.5 8
         XMV2  5 0.5 2
         XMV3  5 0.5 2
-    } {
-        lay_fet $name p $x 18.63 $w $l $nf 0 1
-        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 4.1}]
-    }
+    } 0 1]
 
     # Shared vin well: row B sources down, row A sources up
-    set x 4.6
-    foreach {name w l nf} {
+    set x [lay_row p 4.6 40.2 0.7 {
         XMHI1 1 0.5 1
         XMHE  1 0.5 1
         XMHG  5 0.5 2
@@ -591,15 +588,8 @@ proc draw_isagate_buffer {} {
         XMP7  4 1   1
         XMPU  4 1   2
         XMDP  1 0.5 1
-    } {
-        lay_fet $name p $x 40.2 $w $l $nf
-        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
-    }
-    set x 4.6
-    foreach {name nf} {XMI1A 10 XMPB 1 XMI1B 10} {
-        lay_fet $name p $x 48.6 4 2 $nf 1
-        set x [expr {$x + $nf * 2.29 + 0.29 + 0.7}]
-    }
+    }]
+    set x [lay_row p 4.6 48.6 0.7 {XMI1A 4 2 10  XMPB 4 2 1  XMI1B 4 2 10} 1]
     set pright [expr {$x - 0.7 + 0.525}]
     lay_ring n 4.075 39.675 $pright 53.3
     lay_rect nwell 3.6 39.2 [expr {$pright + 0.475}] 53.775
