@@ -236,11 +236,7 @@ RTGT    vtgt_s   vtgt    10k
 XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out isagate_top
 CCMPOUT cmp_out 0 5f
 
-* An idle event-driven instance is kept so that each DC sweep point is solved
-* from its neighbour. In HSPICE compatibility mode ngspice restarts the
-* operating point search at every point of an analog-only sweep.
-AHOLD   hold     dhold
-.model  dhold    d_pullup
+.include {root / 'benches' / 'sweep_hold.sp'}
 
 * start the solver from the regulated state, as the testbench fixture does
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2

@@ -4,16 +4,11 @@
 * ==============================================================================
 
 .include $ROOT/benches/isagate_fixture.sp
+.include $ROOT/benches/sweep_hold.sp
 
 VIN    vin  0 {vdd}
 ILOAD  vout 0 0
 COUT   vout 0 1u
-
-* An idle event-driven instance is kept so that each DC sweep point is solved
-* from its neighbour. In HSPICE compatibility mode ngspice restarts the
-* operating point search at every point of an analog-only sweep.
-AHOLD  hold  dhold
-.model dhold d_pullup
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

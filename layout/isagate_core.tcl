@@ -352,7 +352,8 @@ proc draw_isagate_ea {} {
         }
     }
 
-    # C1 units in one row under the vin rail, bottom plates joined on metal3
+    # Lead-lag capacitors, five units in one row under the vin rail, bottom
+    # plates joined on metal3
     set cx [expr {$width / 2.0}]
     set cy [expr {$height - 0.54 - 14.45}]
     lay_place XCZ1 sky130::sky130_fd_pr__cap_mim_m3_1 0 $cx $cy w 28.5 l 28.5 nx 5 ny 1
@@ -364,7 +365,7 @@ proc draw_isagate_ea {} {
         lay_rect via2 [expr {$x + 0.2}] 53.3 [expr {$x + 1.3}] 55.2
     }
 
-    # C2 below, turned so its bottom-plate strap faces away from z2
+    # XCZ2 below, turned so its bottom-plate strap faces away from z2
     set c2x 124.5
     set c2y 12.04
     lay_place XCZ2 sky130::sky130_fd_pr__cap_mim_m3_1 180 $c2x $c2y w 22.6 l 22.6
@@ -509,7 +510,7 @@ proc draw_isagate_ea {} {
     lay_via3 $x $y
     lay_rect metal4 [expr {$c2x + 10.0}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 
-    # z1: end of RZ1 to the C1 top plates. The bottom-plate straps on metal4
+    # z1: end of RZ1 to the XCZ1 top plates. The bottom-plate straps on metal4
     # run the full height of each unit, so the plates are joined below the row.
     set x [expr {$rx + 70 * $pitch}]
     set y [expr {$rbot(70) + 1.06}]

@@ -128,5 +128,6 @@ def test_failed_ngspice_fails(tmp_path):
 def test_deck_sweeps_from_neighbour(tmp_path):
     # without an event-driven instance every sweep point is a fresh operating point
     text = trim.deck(ROOT, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
-    assert "d_pullup" in text
+    assert "sweep_hold.sp" in text
+    assert "d_pullup" in (ROOT / "benches" / "sweep_hold.sp").read_text()
     assert "set xtrtol=7" in text
