@@ -67,7 +67,7 @@ the output has not settled at the sample, and a bit can be cleared wrongly.
 ## 3. Results
 
 The table below gives the figures at tt (5.0 V, 27 C) and the worst of the
-four locked corners, from the clean-clone run of `.ci/run` on commit e8e7011
+four locked corners, from the clean-clone run of `.ci/run` on commit 97d67a2
 (2026-12-24). Figures marked extracted come from testbenches that hold the
 drawn core as its extracted netlist (capacitance only), with the other
 blocks as schematics with junction areas and estimated wire loads. Signoff's
@@ -117,9 +117,9 @@ from `make plots` (`doc/plots/plot.py`).
 
 The project is judged by `signoff`, a sign-off command installed on the
 machine, which this project needs. Only its last line SIGNOFF PASS means
-signed off. The whole of `.ci/run` on a clean clone of commit e8e7011
+signed off. The whole of `.ci/run` on a clean clone of commit 97d67a2
 (packages, tests and sign-off of both configurations, same figures) took
-1101 s of wall time on 8 cores. The core's configuration ended SIGNOFF PASS.
+947 s of wall time on 8 cores. The core's configuration ended SIGNOFF PASS.
 The regulator's ended SIGNOFF OPEN: every transistor row of the
 specification is met at the four corners, with the core extracted, and the
 rows and parts not built yet (the real-number model, the logic's own bench
