@@ -91,13 +91,19 @@ $(VENV)/bin/matplotlib-stamp: $(VENV)/bin/pytest
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+PLOTS := $(BUILD)/signoff/plots
+
 plots: $(VENV)/bin/matplotlib-stamp layout
-	signoff sim $(CONFIG) stability --corner tt --out $(BUILD)/signoff/plots_loop \
+	signoff sim $(CONFIG) stability --corner tt --out $(PLOTS)/loop -j 2 \
 	    --at iload=0,1e-3,5e-2 --at cout=0.7e-6 --at esr=0.01
-	signoff sim $(CONFIG) startup --corner tt --out $(BUILD)/signoff/plots_powerup \
+	signoff sim $(CONFIG) startup --corner tt --out $(PLOTS)/powerup \
 	    --at tramp=1e-5 --at cout=0.7e-6
-	$(VENV)/bin/python doc/plots/plot.py $(BUILD)/signoff/plots_loop/spec/stability \
-	    $(BUILD)/signoff/plots_powerup/spec/startup
+	signoff sim $(CONFIG) psrr --corner tt --out $(PLOTS)/psrr -j 2 --at cout=0.7e-6,1.3e-6
+	signoff sim $(CONFIG) loadstep --corner tt --out $(PLOTS)/loadstep --at cout=1e-6 --at esr=0.05
+	signoff sim $(CONFIG) ladder --corner tt --out $(PLOTS)/ladder
+	$(VENV)/bin/python doc/plots/plot.py --loop $(PLOTS)/loop/spec/stability \
+	    --powerup $(PLOTS)/powerup/spec/startup --psrr $(PLOTS)/psrr/spec/psrr \
+	    --loadstep $(PLOTS)/loadstep/spec/loadstep --ladder $(PLOTS)/ladder/spec/ladder
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout/isagate_core.gds doc/plots/core_layout.png
 
 # ------------------------------------------------------------------------------

@@ -28,6 +28,9 @@ let overshoot_mv = (vout_high - vout_after)*1000
 let settle_drift_mv = (vout_settling - vout_before)*1000
 print undershoot_mv overshoot_mv settle_drift_mv
 
+* step response for the datasheet plot
+wrdata loadstep.txt v(vout)
+
 * recovery from the release, as the last entry into 1.8 V +/- 1%
 let vout_error = abs(v(vout)/1.8 - 1)
 let release_end_error_pct = vout_error[length(vout_error) - 1]*100

@@ -24,6 +24,9 @@ meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_1meg_db find rejection at=1Meg
 meas ac gate_tracking_10k find gate_tracking at=10k
+
+* rejection for the datasheet plot
+wrdata psrr.txt rejection
 .endc
 
 .end

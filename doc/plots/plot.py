@@ -2,10 +2,11 @@
 # ==============================================================================
 # plot.py                            Datasheet plots from the plot testbenches
 # ==============================================================================
-"""Reads the loop gain and power-up waveforms that the stability and start-up
-testbenches write, and draws the PNG plots beside this script."""
+"""Reads the waveforms and logs that the testbenches write, and draws the
+PNG plots beside this script."""
 
-import sys
+import argparse
+import re
 from pathlib import Path
 
 import matplotlib
@@ -62,15 +63,108 @@ def powerup_plot(folder, target):
     figure.savefig(target, dpi=90)
 
 
-def main(stability_runs, startup_runs):
-    loop_folders = sorted(Path(stability_runs).glob("tt_*"))
-    powerup_folders = sorted(Path(startup_runs).glob("tt_*"))
-    if not loop_folders or len(powerup_folders) != 1:
-        raise SystemExit(f"expected loop runs in {stability_runs} and one power-up run in {startup_runs}")
-    labels = [(folder.name.replace("tt_", "").replace("_", " "), folder) for folder in loop_folders]
-    loop_plot(labels, HERE / "loop_gain_tt.png")
+def psrr_plot(folders, target):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for label, folder in folders:
+        frequency, rejection = columns(folder / "psrr.txt", 1)
+        axis.semilogx(frequency, rejection, label=label)
+    axis.axhline(40, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def load_current_ma(time):
+    """The testbench's PWL load: 1 mA, 50 mA from 201 us, released at 261 us."""
+    points = [(0.0, 1.0), (200e-6, 1.0), (201e-6, 50.0), (260e-6, 50.0), (261e-6, 0.0)]
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        if t0 <= time < t1:
+            return i0 + (i1 - i0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def loadstep_plot(transistor_folder, model_file, target):
+    time, vout = columns(transistor_folder / "loadstep.txt", 1)
+    shown = [index for index, value in enumerate(time) if 195e-6 <= value <= 300e-6]
+    figure, (current, voltage) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5),
+                                              gridspec_kw={"height_ratios": [1, 2]})
+    micro = [time[index] * 1e6 for index in shown]
+    current.plot(micro, [load_current_ma(time[index]) for index in shown], color="black")
+    voltage.plot(micro, [vout[index] for index in shown], label="transistors")
+    if model_file is not None:
+        model_time, model_vout = columns(model_file, 1)
+        kept = [index for index, value in enumerate(model_time) if 195e-6 <= value <= 300e-6]
+        voltage.plot([model_time[index] * 1e6 for index in kept], [model_vout[index] for index in kept],
+                     linestyle="--", label="model")
+    current.set_ylabel("load (mA)")
+    voltage.set_ylabel("VOUT (V)")
+    voltage.set_xlabel("time (us)")
+    voltage.legend(fontsize=8)
+    current.grid(True, linewidth=0.3)
+    voltage.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+RATIO = re.compile(r"^ratio_(\d+) = (\S+)$", re.M)
+
+
+def trim_plot(ladder_log, target, reference=1.2):
+    ratios = {int(code): float(value) for code, value in RATIO.findall(ladder_log.read_text())}
+    if sorted(ratios) != list(range(32)):
+        raise SystemExit(f"{ladder_log}: expected ratio_0 to ratio_31")
+    codes = list(range(32))
+    output = [reference / ratios[code] for code in codes]
+    # steps relative to the nominal output, as the ladder testbench takes them
+    steps = [100 * (output[code + 1] - output[code]) / output[16] for code in codes[:-1]]
+    figure, (level, step) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    level.plot(codes, output, marker=".")
+    level.axhline(1.8, color="grey", linewidth=0.5)
+    step.plot([code + 0.5 for code in codes[:-1]], steps, marker=".")
+    step.axhline(0.39, color="grey", linewidth=0.5)
+    step.axhline(0.41, color="grey", linewidth=0.5)
+    level.set_ylabel("VOUT at 1.2 V ref (V)")
+    step.set_ylabel("step (%)")
+    step.set_xlabel("trim code")
+    level.grid(True, linewidth=0.3)
+    step.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def tt_folders(path):
+    return sorted(Path(path).glob("tt*"))
+
+
+def main(arguments):
+    loop_folders = tt_folders(arguments.loop)
+    powerup_folders = tt_folders(arguments.powerup)
+    psrr_folders = tt_folders(arguments.psrr)
+    step_folders = tt_folders(arguments.loadstep)
+    ladder_folders = tt_folders(arguments.ladder)
+    if not loop_folders or not psrr_folders:
+        raise SystemExit("expected loop and supply rejection runs at tt")
+    for name, found in (("power-up", powerup_folders), ("load step", step_folders), ("ladder", ladder_folders)):
+        if len(found) != 1:
+            raise SystemExit(f"expected one {name} run at tt, found {len(found)}")
+
+    def label(folder):
+        return folder.name.replace("tt_", "").replace("_", " ")
+
+    loop_plot([(label(folder), folder) for folder in loop_folders], HERE / "loop_gain_tt.png")
     powerup_plot(powerup_folders[0], HERE / "powerup_tt.png")
+    psrr_plot([(label(folder), folder) for folder in psrr_folders], HERE / "psrr_tt.png")
+    model_file = Path(arguments.model) if arguments.model else None
+    loadstep_plot(step_folders[0], model_file, HERE / "loadstep_tt.png")
+    trim_plot(ladder_folders[0] / "run.log", HERE / "trim_steps_tt.png")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    parser = argparse.ArgumentParser(description=__doc__)
+    for name in ("loop", "powerup", "psrr", "loadstep", "ladder"):
+        parser.add_argument(f"--{name}", required=True)
+    parser.add_argument("--model", help="the model's VOUT waveform on the same load step")
+    main(parser.parse_args())
