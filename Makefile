@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 PDK     ?= sky130A
 
-.PHONY: all rtl layout ladder top test signoff sim clean trim-codes plots crossings
+.PHONY: all rtl layout ladder top test signoff sim clean trim-codes plots crossings flow
 
 all: rtl
 
@@ -32,6 +32,12 @@ $(BUILD)/layout/isagate_core.gds: layout/isagate_core.tcl
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Trim search through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # Generated ladder netlist

@@ -139,18 +139,20 @@ Design failures met on the way have short notes in
 
 The tools are ngspice, Icarus Verilog, Magic with the sky130A set-up under
 PDK_ROOT, GNU make, Python 3 with venv, and `signoff`. KLayout's Python
-module ($PYTHON_EXE) draws the layout plot. Two commands set up and run the
-main job and the tests:
+module ($PYTHON_EXE) draws the layout plot. The trim search is placed and
+routed by OpenROAD-flow-scripts under FLOW_HOME, with Yosys, OpenROAD and
+KLayout. Two commands set up and run the main job and the tests:
 
 ```
 make top      # whole macro at tt: power-up, trim search through d_cosim, 50 mA
-make test     # unit tests of the trim measurement and the trim search
+make test     # unit tests of the trim measurement, trim search and flow reports
 ```
 
 `make layout` draws the core into build/layout/isagate_core.gds, and every
 simulation target makes it first. `make sim BENCH=stability` runs one
 testbench at one corner (CORNER=tt by default), `make signoff` runs the whole
 sign-off, `make trim-codes` runs the trim search on transistors for four
-targets, `make crossings` runs the corner crossings and the mismatch at the
+targets, `make flow` runs the trim search through the flow into build/flow,
+`make crossings` runs the corner crossings and the mismatch at the
 extremes into doc/crossings.rst (outside CI), and `make plots` remakes the
 plots. CI runs `.ci/run`.
