@@ -1,0 +1,320 @@
+// =============================================================================
+// isagate_model.sv                   Real-number model of the regulator
+// =============================================================================
+`timescale 1ns / 1ps
+
+module isagate_model #(
+    // -------------------------------------------------------------------------
+    // Integration
+    // -------------------------------------------------------------------------
+    parameter real   STEP_NS                 = 1.0,       // fixed time step
+
+    // -------------------------------------------------------------------------
+    // Part, not corner
+    // -------------------------------------------------------------------------
+    parameter real   UNTRIMMED_ERROR         = 0.0,       // relative VOUT error at every code
+    parameter real   COMPARATOR_OFFSET       = 0.0,       // V at the sense tap, comparator bench
+
+    // -------------------------------------------------------------------------
+    // Error amplifier, loop opened at fb
+    // -------------------------------------------------------------------------
+    parameter real   EA_TRANSCONDUCTANCE     = 150e-6,    // S, fb to vea with the output held
+    parameter real   EA_SINK_LIMIT           = 8e-6,      // A, largest current out of vea
+    parameter real   EA_SOURCE_LIMIT         = 8e-6,      // A, largest current into vea
+    parameter real   EA_OUTPUT_RESISTANCE    = 1.6e6,     // Ohm, Ro_p from vea
+    parameter real   EA_REST_DROP            = 1.9,       // V, vin - vea with fb at vref
+    parameter real   EA_OUTPUT_CAPACITANCE   = 70e-15,    // F, at vea
+    parameter real   LEAD_RESISTANCE_1       = 800e3,     // Ohm, first lead-lag section
+    parameter real   LEAD_CAPACITANCE_1      = 8.1e-12,   // F
+    parameter real   LEAD_RESISTANCE_2       = 267e3,     // Ohm, second lead-lag section
+    parameter real   LEAD_CAPACITANCE_2      = 1.0e-12,   // F
+
+    // -------------------------------------------------------------------------
+    // Follower, vea to gate, loop opened at fb
+    // -------------------------------------------------------------------------
+    parameter real   FOLLOWER_SHIFT          = 0.9,       // V, gate - vea at DC
+    parameter real   FOLLOWER_GAIN           = 1.0,       // gate over vea at DC
+    parameter real   GATE_PAIR_HZ_LIGHT      = 15e6,      // Hz, gate pair at LIGHT_CURRENT
+    parameter real   GATE_PAIR_HZ_HEAVY      = 15e6,      // Hz, gate pair at HEAVY_CURRENT
+    parameter real   GATE_DAMPING_LIGHT      = 0.7,       // damping ratio at LIGHT_CURRENT
+    parameter real   GATE_DAMPING_HEAVY      = 0.7,       // damping ratio at HEAVY_CURRENT
+    parameter real   LIGHT_CURRENT           = 1e-3,      // A, pass current of the light point
+    parameter real   HEAVY_CURRENT           = 50e-3,     // A, pass current of the heavy point
+    parameter real   GATE_CAPACITANCE        = 20e-12,    // F, pass gate, follower bench
+    parameter real   GATE_PULL_UP_LIMIT      = 0.3e-3,    // A, I1 and the class-AB pull-up
+    parameter real   GATE_PULL_DOWN_LIMIT    = 2e-3,      // A, M2 at full drive
+
+    // -------------------------------------------------------------------------
+    // Pass device, DC sweep of Id against Vsg and Vsd
+    // -------------------------------------------------------------------------
+    parameter real   PASS_SPECIFIC_CURRENT   = 3.2e-3,    // A, EKV specific current
+    parameter real   PASS_THRESHOLD          = 0.89,      // V, Vsg at the inversion knee
+    parameter real   PASS_SLOPE              = 0.0357,    // V, n*Ut
+    parameter real   PASS_EXPONENT           = 2.0,       // power of the interpolation
+    parameter real   PASS_LENGTH_MODULATION  = 0.02,      // 1/V
+    parameter real   PASS_SATURATION_RATIO   = 0.5,       // Vdsat over the overdrive
+
+    // -------------------------------------------------------------------------
+    // Output node and ladder
+    // -------------------------------------------------------------------------
+    parameter real   OUTPUT_CAPACITANCE      = 1e-6,      // F, external
+    parameter real   OUTPUT_ESR              = 0.05,      // Ohm, external
+    parameter real   LADDER_RESISTANCE       = 360e3,     // Ohm, out to ground, ladder bench
+    parameter real   LADDER_STEP             = 0.004,     // relative step of one code
+    parameter real   SENSE_RATIO             = 2.0 / 3.0, // sense tap over out, ladder bench
+    parameter string LADDER_TAPS_FILE        = "",        // measured fb ratio per code, "code ratio" lines
+
+    // -------------------------------------------------------------------------
+    // Supply current, iq bench
+    // -------------------------------------------------------------------------
+    parameter real   QUIESCENT_CURRENT       = 53e-6,     // A, bias, EA and follower
+    parameter real   COMPARATOR_CURRENT      = 10e-6      // A, comparator while enabled
+) (
+    input  real        vin,
+    input  real        iload,
+    output real        vout,
+    input  real        vref,
+    input  logic [4:0] trim,
+    input  logic       cmp_en,
+    input  logic       cmp_clk,
+    input  real        vtgt,
+    output logic       cmp_out,
+    output real        iq
+);
+
+    localparam real PI       = 3.14159265358979;
+    localparam int  CODES    = 32;
+    localparam int  NOMINAL  = 16;
+    localparam real STEP_S   = STEP_NS * 1e-9;
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+    real vea;                 // EA output
+    real lead_1;              // Cz1 node less vin
+    real lead_2;              // Cz2 node less vin
+    real gate;                // pass gate
+    real gate_rate;           // V/s
+    real vcap;                // Cout voltage
+    real fb;
+    real sense;
+    real pass_current;
+    real tap_ratio [CODES];
+
+    // -------------------------------------------------------------------------
+    // Ladder
+    // -------------------------------------------------------------------------
+    bit taps_loaded = 1'b0;
+
+    // Ideal taps unless a measured table is given, read on first use
+    function automatic void load_taps();
+        int file, code, count;
+        real ratio;
+        for (int k = 0; k < CODES; k++)
+            tap_ratio[k] = SENSE_RATIO / (1.0 + LADDER_STEP * (k - NOMINAL));
+        if (LADDER_TAPS_FILE != "") begin
+            file = $fopen(LADDER_TAPS_FILE, "r");
+            if (file == 0) $fatal(1, "isagate_model: cannot open %s", LADDER_TAPS_FILE);
+            for (int k = 0; k < CODES; k++) begin
+                count = $fscanf(file, "%d %f\n", code, ratio);
+                if (count != 2 || code != k || ratio <= 0.0 || ratio >= 1.0)
+                    $fatal(1, "isagate_model: bad line %0d in %s", k, LADDER_TAPS_FILE);
+                tap_ratio[k] = ratio;
+            end
+            $fclose(file);
+        end
+        taps_loaded = 1'b1;
+    endfunction
+
+    function automatic real fb_ratio(input int code);
+        if (!taps_loaded) load_taps();
+        return tap_ratio[code] / (1.0 + UNTRIMMED_ERROR);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Pass device
+    // -------------------------------------------------------------------------
+    function automatic real softplus(input real x);
+        return (x > 40.0) ? x : $ln(1.0 + $exp(x));
+    endfunction
+
+    function automatic real pass_id(input real vsg, input real vsd);
+        real inversion, overdrive, saturation, triode;
+        if (vsd <= 0.0) return 0.0;
+        inversion  = softplus((vsg - PASS_THRESHOLD) / (2.0 * PASS_SLOPE));
+        overdrive  = 2.0 * PASS_SLOPE * inversion;
+        saturation = PASS_SATURATION_RATIO * overdrive + 4.0 * PASS_SLOPE;
+        triode     = (vsd >= saturation) ? 1.0 : 1.0 - (1.0 - vsd / saturation) ** 2;
+        return PASS_SPECIFIC_CURRENT * inversion ** PASS_EXPONENT
+               * (1.0 + PASS_LENGTH_MODULATION * vsd) * triode;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Gate pair against the pass current
+    // -------------------------------------------------------------------------
+    // The pass gate capacitance grows with inversion, so the pair's frequency
+    // and damping move with the pass current between the two extracted loads.
+    function automatic real load_fraction(input real current);
+        real x;
+        x = ($ln(current > 1e-6 ? current : 1e-6) - $ln(LIGHT_CURRENT))
+            / ($ln(HEAVY_CURRENT) - $ln(LIGHT_CURRENT));
+        return (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
+    endfunction
+
+    function automatic real pair_omega(input real current);
+        real x;
+        x = load_fraction(current);
+        return 2.0 * PI * (GATE_PAIR_HZ_LIGHT + x * (GATE_PAIR_HZ_HEAVY - GATE_PAIR_HZ_LIGHT));
+    endfunction
+
+    function automatic real pair_damping(input real current);
+        real x;
+        x = load_fraction(current);
+        return GATE_DAMPING_LIGHT + x * (GATE_DAMPING_HEAVY - GATE_DAMPING_LIGHT);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // DC solution
+    // -------------------------------------------------------------------------
+    function automatic real ea_current(input real input_error);
+        real x;
+        x = EA_TRANSCONDUCTANCE * input_error;
+        if (x >= 0.0) return EA_SOURCE_LIMIT * $tanh(x / EA_SOURCE_LIMIT);
+        return EA_SINK_LIMIT * $tanh(x / EA_SINK_LIMIT);
+    endfunction
+
+    function automatic real follower_target(input real vea_now);
+        return FOLLOWER_GAIN * (vea_now - vin) + vin + FOLLOWER_SHIFT;
+    endfunction
+
+    // vea at DC for a given output, from the EA current balanced by Ro_p
+    function automatic real vea_settled(input real vout_now, input int code);
+        return vin - EA_REST_DROP
+               + EA_OUTPUT_RESISTANCE * ea_current(fb_ratio(code) * vout_now - vref);
+    endfunction
+
+    // Surplus of the pass current over the load at a trial output
+    function automatic real surplus(input real vout_now, input int code, input real load);
+        real gate_now;
+        gate_now = follower_target(vea_settled(vout_now, code));
+        if (gate_now > vin) gate_now = vin;
+        return pass_id(vin - gate_now, vin - vout_now) - load - vout_now / LADDER_RESISTANCE;
+    endfunction
+
+    function automatic real settled_vout(input int code);
+        real low, high, middle;
+        if (vin <= 0.0) return 0.0;
+        low  = 0.0;
+        high = vin;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (surplus(middle, code, iload) > 0.0) low = middle;
+            else high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    function automatic real settled_sense(input int code);
+        return SENSE_RATIO * settled_vout(code);
+    endfunction
+
+    task automatic settle();
+        int code;
+        code      = $isunknown(trim) ? NOMINAL : trim;
+        vcap      = settled_vout(code);
+        vea       = vea_settled(vcap, code);
+        gate      = follower_target(vea);
+        if (gate > vin) gate = vin;
+        gate_rate = 0.0;
+        lead_1    = vea - vin;
+        lead_2    = vea - vin;
+        vout      = vcap;
+        fb        = fb_ratio(code) * vout;
+        sense     = SENSE_RATIO * vout;
+        pass_current = pass_id(vin - gate, vin - vout);
+        iq        = QUIESCENT_CURRENT + pass_current - iload;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Time step
+    // -------------------------------------------------------------------------
+    task automatic advance();
+        real conductance, drive, target, decay;
+        real omega, damping, acceleration, rate_up, rate_down;
+        real cap_current;
+        int  code;
+
+        code = $isunknown(trim) ? NOMINAL : trim;
+        fb   = fb_ratio(code) * vout;
+
+        // EA output node, exact step with the lead-lag nodes held
+        conductance = 1.0 / EA_OUTPUT_RESISTANCE + 1.0 / LEAD_RESISTANCE_1 + 1.0 / LEAD_RESISTANCE_2;
+        drive = ea_current(fb - vref)
+                + (vin - EA_REST_DROP) / EA_OUTPUT_RESISTANCE
+                + (vin + lead_1) / LEAD_RESISTANCE_1
+                + (vin + lead_2) / LEAD_RESISTANCE_2;
+        target = drive / conductance;
+        decay  = $exp(-STEP_S * conductance / EA_OUTPUT_CAPACITANCE);
+        vea    = target + (vea - target) * decay;
+
+        // lead-lag sections, each Rz in series with Cz to vin
+        lead_1 = (vea - vin) + (lead_1 - (vea - vin))
+                 * $exp(-STEP_S / (LEAD_RESISTANCE_1 * LEAD_CAPACITANCE_1));
+        lead_2 = (vea - vin) + (lead_2 - (vea - vin))
+                 * $exp(-STEP_S / (LEAD_RESISTANCE_2 * LEAD_CAPACITANCE_2));
+
+        // gate pair, semi-implicit, with the follower's pull-up and pull-down limits
+        omega        = pair_omega(pass_current);
+        damping      = pair_damping(pass_current);
+        acceleration = omega * omega * (follower_target(vea) - gate) - 2.0 * damping * omega * gate_rate;
+        gate_rate    = gate_rate + STEP_S * acceleration;
+        rate_up      = GATE_PULL_UP_LIMIT / GATE_CAPACITANCE;
+        rate_down    = GATE_PULL_DOWN_LIMIT / GATE_CAPACITANCE;
+        if (gate_rate > rate_up) gate_rate = rate_up;
+        if (gate_rate < -rate_down) gate_rate = -rate_down;
+        gate = gate + STEP_S * gate_rate;
+        if (gate > vin) begin
+            gate      = vin;
+            gate_rate = 0.0;
+        end
+
+        // output node, Cout behind its ESR
+        pass_current = pass_id(vin - gate, vin - vout);
+        cap_current  = pass_current - iload - vout / LADDER_RESISTANCE;
+        vcap  = vcap + STEP_S * cap_current / OUTPUT_CAPACITANCE;
+        if (vcap < 0.0) vcap = 0.0;
+        vout  = vcap + OUTPUT_ESR * cap_current;
+        sense = SENSE_RATIO * vout;
+        iq    = QUIESCENT_CURRENT + (cmp_en === 1'b1 ? COMPARATOR_CURRENT : 0.0)
+                + pass_current - iload;
+    endtask
+
+    // Start from the settled state for whatever the inputs are at time 0
+    initial begin
+        vout    = 0.0;
+        iq      = 0.0;
+        cmp_out = 1'b0;
+        #0 settle();
+        forever begin
+            #(STEP_NS) advance();
+        end
+    end
+
+    always @(vin, vref, iload, trim) begin
+        if ($realtime == 0.0) settle();
+    end
+
+    // -------------------------------------------------------------------------
+    // Comparator
+    // -------------------------------------------------------------------------
+    // The decision appears 10 ns after the edge, as the latch's output does,
+    // so logic clocked on the same edge samples the previous decision.
+    always @(posedge cmp_clk) begin
+        if (cmp_en === 1'b1) cmp_out <= #10 (sense + COMPARATOR_OFFSET > vtgt);
+    end
+
+    always @(cmp_en) begin
+        if (cmp_en !== 1'b1) cmp_out <= #10 1'b0;
+    end
+
+endmodule
