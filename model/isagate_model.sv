@@ -19,6 +19,7 @@ module isagate_model #(
     // Error amplifier, loop opened at fb
     // -------------------------------------------------------------------------
     parameter real   EA_TRANSCONDUCTANCE     = 150e-6,    // S, fb to vea with the output held
+    parameter real   EA_TRANSCONDUCTANCE_HZ  = 17e6,      // Hz, pole of the transconductance
     parameter real   EA_SINK_LIMIT           = 8e-6,      // A, largest current out of vea
     parameter real   EA_SOURCE_LIMIT         = 8e-6,      // A, largest current into vea
     parameter real   EA_OUTPUT_RESISTANCE    = 1.6e6,     // Ohm, Ro_p from vea
@@ -51,7 +52,8 @@ module isagate_model #(
     parameter real   PASS_THRESHOLD          = 0.89,      // V, Vsg at the inversion knee
     parameter real   PASS_SLOPE              = 0.0357,    // V, n*Ut
     parameter real   PASS_EXPONENT           = 2.0,       // power of the interpolation
-    parameter real   PASS_LENGTH_MODULATION  = 0.02,      // 1/V
+    parameter real   PASS_FIT_VSD            = 3.2,       // V, Vsd of the Vsg sweep
+    parameter real   PASS_LENGTH_MODULATION  = 0.17,      // 1/V, from the Vsd sweep
     parameter real   PASS_SATURATION_RATIO   = 0.5,       // Vdsat over the overdrive
 
     // -------------------------------------------------------------------------
@@ -90,6 +92,7 @@ module isagate_model #(
     // -------------------------------------------------------------------------
     // State
     // -------------------------------------------------------------------------
+    real ea_input;            // fb - vref behind the transconductance pole
     real vea;                 // EA output
     real lead_1;              // Cz1 node less vin
     real lead_2;              // Cz2 node less vin
@@ -146,7 +149,7 @@ module isagate_model #(
         saturation = PASS_SATURATION_RATIO * overdrive + 4.0 * PASS_SLOPE;
         triode     = (vsd >= saturation) ? 1.0 : 1.0 - (1.0 - vsd / saturation) ** 2;
         return PASS_SPECIFIC_CURRENT * inversion ** PASS_EXPONENT
-               * (1.0 + PASS_LENGTH_MODULATION * vsd) * triode;
+               * (1.0 + PASS_LENGTH_MODULATION * (vsd - PASS_FIT_VSD)) * triode;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -201,17 +204,21 @@ module isagate_model #(
         return pass_id(vin - gate_now, vin - vout_now) - load - vout_now / LADDER_RESISTANCE;
     endfunction
 
-    function automatic real settled_vout(input int code);
+    function automatic real settled_vout_at(input int code, input real load);
         real low, high, middle;
         if (vin <= 0.0) return 0.0;
         low  = 0.0;
         high = vin;
         repeat (60) begin
             middle = 0.5 * (low + high);
-            if (surplus(middle, code, iload) > 0.0) low = middle;
+            if (surplus(middle, code, load) > 0.0) low = middle;
             else high = middle;
         end
         return 0.5 * (low + high);
+    endfunction
+
+    function automatic real settled_vout(input int code);
+        return settled_vout_at(code, iload);
     endfunction
 
     function automatic real settled_sense(input int code);
@@ -223,6 +230,7 @@ module isagate_model #(
         code      = $isunknown(trim) ? NOMINAL : trim;
         vcap      = settled_vout(code);
         vea       = vea_settled(vcap, code);
+        ea_input  = fb_ratio(code) * vcap - vref;
         gate      = follower_target(vea);
         if (gate > vin) gate = vin;
         gate_rate = 0.0;
@@ -247,9 +255,12 @@ module isagate_model #(
         code = $isunknown(trim) ? NOMINAL : trim;
         fb   = fb_ratio(code) * vout;
 
-        // EA output node, exact step with the lead-lag nodes held
+        // EA input behind the folding pole, then its output node, each an
+        // exact step with its neighbours held
+        ea_input = (fb - vref) + (ea_input - (fb - vref))
+                   * $exp(-STEP_S * 2.0 * PI * EA_TRANSCONDUCTANCE_HZ);
         conductance = 1.0 / EA_OUTPUT_RESISTANCE + 1.0 / LEAD_RESISTANCE_1 + 1.0 / LEAD_RESISTANCE_2;
-        drive = ea_current(fb - vref)
+        drive = ea_current(ea_input)
                 + (vin - EA_REST_DROP) / EA_OUTPUT_RESISTANCE
                 + (vin + lead_1) / LEAD_RESISTANCE_1
                 + (vin + lead_2) / LEAD_RESISTANCE_2;
