@@ -7,70 +7,70 @@ module isagate_model #(
     // -------------------------------------------------------------------------
     // Integration
     // -------------------------------------------------------------------------
-    parameter real   STEP_NS                 = 1.0,       // fixed time step
+    parameter real   STEP_NS                 = 1.0,        // ns, fixed time step
 
     // -------------------------------------------------------------------------
     // Part, not corner
     // -------------------------------------------------------------------------
-    parameter real   UNTRIMMED_ERROR         = 0.0,       // relative VOUT error at every code
-    parameter real   COMPARATOR_OFFSET       = 0.0,       // V at the sense tap, comparator bench
+    parameter real   UNTRIMMED_ERROR         = 0.0,        // relative VOUT error at every code
+    parameter real   COMPARATOR_OFFSET       = 0.0,        // V at the sense tap, comparator testbench
 
     // -------------------------------------------------------------------------
-    // Error amplifier, loop opened at fb
+    // Error amplifier, loop opened at fb (model bench)
     // -------------------------------------------------------------------------
-    parameter real   EA_TRANSCONDUCTANCE     = 150e-6,    // S, fb to vea with the output held
-    parameter real   EA_TRANSCONDUCTANCE_HZ  = 17e6,      // Hz, pole of the transconductance
-    parameter real   EA_SINK_LIMIT           = 8e-6,      // A, largest current out of vea
-    parameter real   EA_SOURCE_LIMIT         = 8e-6,      // A, largest current into vea
-    parameter real   EA_OUTPUT_RESISTANCE    = 1.6e6,     // Ohm, Ro_p from vea
-    parameter real   EA_REST_DROP            = 1.9,       // V, vin - vea with fb at vref
-    parameter real   EA_OUTPUT_CAPACITANCE   = 70e-15,    // F, at vea
-    parameter real   LEAD_RESISTANCE_1       = 800e3,     // Ohm, first lead-lag section
-    parameter real   LEAD_CAPACITANCE_1      = 8.1e-12,   // F
-    parameter real   LEAD_RESISTANCE_2       = 267e3,     // Ohm, second lead-lag section
-    parameter real   LEAD_CAPACITANCE_2      = 1.0e-12,   // F
+    parameter real   EA_TRANSCONDUCTANCE     = 133.3e-6,   // S, fb to vea over the output impedance, AC
+    parameter real   EA_TRANSCONDUCTANCE_HZ  = 18.6e6,     // Hz, folding pole of the transconductance, AC
+    parameter real   EA_SINK_LIMIT           = 12.3e-6,    // A, out of vea, DC sweep of fb with vea held
+    parameter real   EA_SOURCE_LIMIT         = 46.3e-6,    // A, into vea with the slew boost, same sweep
+    parameter real   EA_OUTPUT_RESISTANCE    = 1.799e6,    // Ohm, at vea at DC, test current AC
+    parameter real   EA_REST_DROP            = 2.770,      // V, vin - vea with fb at vref, operating points
+    parameter real   EA_OUTPUT_CAPACITANCE   = 164e-15,    // F, at vea, test current AC
+    parameter real   LEAD_RESISTANCE_1       = 896e3,      // Ohm, first lead-lag section, test current AC
+    parameter real   LEAD_CAPACITANCE_1      = 8.61e-12,   // F, first lead-lag section
+    parameter real   LEAD_RESISTANCE_2       = 320e3,      // Ohm, second lead-lag section
+    parameter real   LEAD_CAPACITANCE_2      = 1.12e-12,   // F, second lead-lag section
 
     // -------------------------------------------------------------------------
-    // Follower, vea to gate, loop opened at fb
+    // Follower, vea to gate (model bench)
     // -------------------------------------------------------------------------
-    parameter real   FOLLOWER_SHIFT          = 0.9,       // V, gate - vea at DC
-    parameter real   FOLLOWER_GAIN           = 1.0,       // gate over vea at DC
-    parameter real   GATE_PAIR_HZ_LIGHT      = 15e6,      // Hz, gate pair at LIGHT_CURRENT
-    parameter real   GATE_PAIR_HZ_HEAVY      = 15e6,      // Hz, gate pair at HEAVY_CURRENT
-    parameter real   GATE_DAMPING_LIGHT      = 0.7,       // damping ratio at LIGHT_CURRENT
-    parameter real   GATE_DAMPING_HEAVY      = 0.7,       // damping ratio at HEAVY_CURRENT
-    parameter real   LIGHT_CURRENT           = 1e-3,      // A, pass current of the light point
-    parameter real   HEAVY_CURRENT           = 50e-3,     // A, pass current of the heavy point
-    parameter real   GATE_CAPACITANCE        = 20e-12,    // F, pass gate, follower bench
-    parameter real   GATE_PULL_UP_LIMIT      = 0.3e-3,    // A, I1 and the class-AB pull-up
-    parameter real   GATE_PULL_DOWN_LIMIT    = 2e-3,      // A, M2 at full drive
+    parameter real   FOLLOWER_SHIFT          = 0.8058,     // V, gate less the scaled vea, operating points
+    parameter real   FOLLOWER_GAIN           = 0.9777,     // gate over vea at DC, AC
+    parameter real   GATE_PAIR_HZ_LIGHT      = 27.1e6,     // Hz, gate pair at LIGHT_CURRENT, AC fit
+    parameter real   GATE_PAIR_HZ_HEAVY      = 24.2e6,     // Hz, gate pair at HEAVY_CURRENT, AC fit
+    parameter real   GATE_DAMPING_LIGHT      = 1.015,      // damping ratio at LIGHT_CURRENT, AC fit
+    parameter real   GATE_DAMPING_HEAVY      = 1.090,      // damping ratio at HEAVY_CURRENT, AC fit
+    parameter real   LIGHT_CURRENT           = 1.005e-3,   // A, pass current of the light point
+    parameter real   HEAVY_CURRENT           = 50.005e-3,  // A, pass current of the heavy point
+    parameter real   GATE_CAPACITANCE        = 20e-12,     // F, pass gate, design value
+    parameter real   GATE_PULL_UP_LIMIT      = 0.3e-3,     // A, class-AB pull-up at 3.0 V, design value
+    parameter real   GATE_PULL_DOWN_LIMIT    = 2e-3,       // A, M2 at full drive, design value
 
     // -------------------------------------------------------------------------
-    // Pass device, DC sweep of Id against Vsg and Vsd
+    // Pass device, DC sweeps of Vsg and Vsd (model bench)
     // -------------------------------------------------------------------------
-    parameter real   PASS_SPECIFIC_CURRENT   = 3.2e-3,    // A, EKV specific current
-    parameter real   PASS_THRESHOLD          = 0.89,      // V, Vsg at the inversion knee
-    parameter real   PASS_SLOPE              = 0.0357,    // V, n*Ut
-    parameter real   PASS_EXPONENT           = 2.0,       // power of the interpolation
-    parameter real   PASS_FIT_VSD            = 3.2,       // V, Vsd of the Vsg sweep
-    parameter real   PASS_LENGTH_MODULATION  = 0.17,      // 1/V, from the Vsd sweep
-    parameter real   PASS_SATURATION_RATIO   = 0.5,       // Vdsat over the overdrive
+    parameter real   PASS_SPECIFIC_CURRENT   = 11.29e-3,   // A, scale of the fitted current
+    parameter real   PASS_THRESHOLD          = 0.9779,     // V, Vsg at the inversion knee
+    parameter real   PASS_SLOPE              = 0.03673,    // V, n*Ut of the weak-inversion slope
+    parameter real   PASS_EXPONENT           = 1.460,      // power of the inversion term
+    parameter real   PASS_FIT_VSD            = 3.2,        // V, Vsd of the Vsg sweep
+    parameter real   PASS_LENGTH_MODULATION  = 0.1707,     // 1/V, Vsd sweep at 50 mA
+    parameter real   PASS_SATURATION_RATIO   = 0.5053,     // Vdsat over the overdrive, Vsd sweep
 
     // -------------------------------------------------------------------------
     // Output node and ladder
     // -------------------------------------------------------------------------
-    parameter real   OUTPUT_CAPACITANCE      = 1e-6,      // F, external
-    parameter real   OUTPUT_ESR              = 0.05,      // Ohm, external
-    parameter real   LADDER_RESISTANCE       = 360e3,     // Ohm, out to ground, ladder bench
-    parameter real   LADDER_STEP             = 0.004,     // relative step of one code
-    parameter real   SENSE_RATIO             = 2.0 / 3.0, // sense tap over out, ladder bench
-    parameter string LADDER_TAPS_FILE        = "",        // measured fb ratio per code, "code ratio" lines
+    parameter real   OUTPUT_CAPACITANCE      = 1e-6,       // F, external
+    parameter real   OUTPUT_ESR              = 0.05,       // Ohm, external
+    parameter real   LADDER_RESISTANCE       = 360.0e3,    // Ohm, out to ground, ladder sweep (model bench)
+    parameter real   LADDER_STEP             = 0.004,      // relative step of one code, ideal taps
+    parameter real   SENSE_RATIO             = 0.66666,    // sense tap over out, ladder sweep (model bench)
+    parameter string LADDER_TAPS_FILE        = "",         // fb ratio per code from the ladder sweep, "code ratio" lines
 
     // -------------------------------------------------------------------------
-    // Supply current, iq bench
+    // Supply current
     // -------------------------------------------------------------------------
-    parameter real   QUIESCENT_CURRENT       = 53e-6,     // A, bias, EA and follower
-    parameter real   COMPARATOR_CURRENT      = 10e-6      // A, comparator while enabled
+    parameter real   QUIESCENT_CURRENT       = 54.0e-6,    // A, VIN current less load and ladder at 1 mA (model bench)
+    parameter real   COMPARATOR_CURRENT      = 10e-6       // A, comparator while enabled, comparator testbench
 ) (
     input  real        vin,
     input  real        iload,
