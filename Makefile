@@ -56,7 +56,7 @@ VENV := $(BUILD)/venv
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest numpy
 
 test: rtl $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests

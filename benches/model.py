@@ -420,6 +420,8 @@ def fit_pass(vsg, current, low, high):
     if np.count_nonzero(band) < 8:
         raise ExtractError("pass device sweep: too few points in the fitted band")
     x, y = vsg[band], current[band]
+    if np.any(np.diff(y) <= 0) or np.any(np.diff(x) <= 0):
+        raise ExtractError("pass device sweep: the current does not rise with Vsg")
 
     def residual(p):
         threshold, log_slope, exponent, log_scale = p
@@ -482,6 +484,9 @@ def fit_ea_limits(fb, current, fb_rest, vref, transconductance):
     source_side = fb > fb_rest
     if np.count_nonzero(sink_side) < 5 or np.count_nonzero(source_side) < 5:
         raise ExtractError("EA sweep: too few points on one side of the operating point")
+    near = np.abs(fb - fb_rest) < 0.01
+    if np.count_nonzero(near) < 3 or np.polyfit(fb[near], measured[near], 1)[0] <= 0:
+        raise ExtractError("EA sweep: the output current does not rise with fb")
     x, y = fb[sink_side] - vref, measured[sink_side]
     scale = float(np.max(np.abs(y)))
     source = float(np.max(measured[source_side]))

@@ -13,7 +13,7 @@ module isagate_model #(
     // Part, not corner
     // -------------------------------------------------------------------------
     parameter real   UNTRIMMED_ERROR         = 0.0,        // relative VOUT error at every code
-    parameter real   COMPARATOR_OFFSET       = 0.0,        // V at the sense tap, comparator testbench
+    parameter real   COMPARATOR_OFFSET       = 22e-6,      // V at the sense tap, comparator testbench at tt
 
     // -------------------------------------------------------------------------
     // Error amplifier, loop opened at fb (model bench)
@@ -70,7 +70,7 @@ module isagate_model #(
     // Supply current
     // -------------------------------------------------------------------------
     parameter real   QUIESCENT_CURRENT       = 54.0e-6,    // A, VIN current less load and ladder at 1 mA (model bench)
-    parameter real   COMPARATOR_CURRENT      = 10e-6       // A, comparator while enabled, comparator testbench
+    parameter real   COMPARATOR_CURRENT      = 6.2e-6      // A, comparator while enabled, comparator testbench at tt
 ) (
     input  real        vin,
     input  real        iload,
