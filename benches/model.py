@@ -529,9 +529,9 @@ tran 10n {STEP_STOP}
 meas tran vout_before find v(vout) at={STEP_START - 0.1e-6}
 meas tran vout_low min v(vout) from={STEP_START} to={STEP_STOP}
 meas tran vout_end find v(vout) at={STEP_STOP - 0.1e-6}
+let step_undershoot_mv = (vout_before - vout_low)*1e3
 echo step_before = $&vout_before
-echo step_low = $&vout_low
-echo step_end = $&vout_end
+echo step_undershoot_mv = $&step_undershoot_mv
 .endc
 .end
 """
@@ -772,7 +772,7 @@ def run_model(root, workdir, parameters, ratios, vdd):
 
 def figures(values, model_values, model_codes, step):
     model_undershoot = (model_values["model_before"] - model_values["model_low"]) * 1e3
-    transistor_undershoot = (step["step_before"] - step["step_low"]) * 1e3
+    transistor_undershoot = step["step_undershoot_mv"]
     if transistor_undershoot <= 0:
         raise ExtractError("the transistors show no undershoot")
     # steps as the ladder testbench takes them, against the nominal code's output
@@ -828,7 +828,7 @@ def main():
                 record.write(f"{name:<26} {value:.6g}\n")
         model_values, model_codes = run_model(root, workdir, parameters, ratios, vdd)
         output = run_ngspice(workdir, "step", step_deck(root, header, netlist, vcore))
-        step = parse_values(output, ("step_before", "step_low", "step_end"))
+        step = parse_values(output, ("step_before", "step_undershoot_mv"))
         result = figures(values, model_values, model_codes, step)
     except ExtractError as failure:
         print(f"model: {failure}", file=sys.stderr)

@@ -139,7 +139,7 @@ def figures_for(model_low, code_offsets):
         values[f"code_{code:02d}_vout"] = codes[code] - offset
     model_values = {"model_before": 1.8, "model_low": model_low,
                     "model_vout_light": 1.8067, "model_vout_heavy": 1.8047}
-    step = {"step_before": 1.8, "step_low": 1.79, "step_end": 1.798}
+    step = {"step_before": 1.8, "step_undershoot_mv": 10.0}
     return model.figures(values, model_values, codes, step)
 
 
@@ -167,7 +167,7 @@ def test_model_step_extremes(code):
 def test_no_transistor_undershoot_is_refused():
     values = model.parse_values((CASES / "model_blocks_good.log").read_text(), block_values())
     model_values = {"model_before": 1.8, "model_low": 1.79, "model_vout_light": 1.8, "model_vout_heavy": 1.8}
-    step = {"step_before": 1.79, "step_low": 1.79, "step_end": 1.79}
+    step = {"step_before": 1.79, "step_undershoot_mv": 0.0}
     with pytest.raises(model.ExtractError, match="no undershoot"):
         model.figures(values, model_values, [1.8] * model.CODES, step)
 
