@@ -2,14 +2,6 @@
 # ==============================================================================
 # model.py                           Model extraction and load-step comparison
 # ==============================================================================
-"""Fit the real-number model at one corner and compare its load step.
-
-One ngspice run simulates the blocks in the regulator's own context, and the
-model's parameters are fitted from it. Icarus then runs the model on the 1 to
-50 mA load step, a second ngspice run puts the transistors through the same
-step, and the two undershoots are compared.
-"""
-
 import math
 import os
 import re

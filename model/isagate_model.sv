@@ -275,12 +275,19 @@ module isagate_model #(
                  * $exp(-STEP_S / (LEAD_RESISTANCE_2 * LEAD_CAPACITANCE_2));
 
         // gate pair, semi-implicit, with the follower's pull-up and pull-down limits
-        omega        = pair_omega(pass_current);
-        damping      = pair_damping(pass_current);
-        acceleration = omega * omega * (follower_target(vea) - gate) - 2.0 * damping * omega * gate_rate;
-        gate_rate    = gate_rate + STEP_S * acceleration;
-        rate_up      = GATE_PULL_UP_LIMIT / GATE_CAPACITANCE;
-        rate_down    = GATE_PULL_DOWN_LIMIT / GATE_CAPACITANCE;
+        omega     = pair_omega(pass_current);
+        damping   = pair_damping(pass_current);
+        rate_up   = GATE_PULL_UP_LIMIT / GATE_CAPACITANCE;
+        rate_down = GATE_PULL_DOWN_LIMIT / GATE_CAPACITANCE;
+        if (omega * STEP_S < 0.5) begin
+            acceleration = omega * omega * (follower_target(vea) - gate)
+                           - 2.0 * damping * omega * gate_rate;
+            gate_rate    = gate_rate + STEP_S * acceleration;
+        end else begin
+            // A step this coarse would make the pair unstable, and the pair
+            // settles within it anyway, so the gate goes to its target.
+            gate_rate = (follower_target(vea) - gate) / STEP_S;
+        end
         if (gate_rate > rate_up) gate_rate = rate_up;
         if (gate_rate < -rate_down) gate_rate = -rate_down;
         gate = gate + STEP_S * gate_rate;
@@ -300,11 +307,11 @@ module isagate_model #(
                 + pass_current - iload;
     endtask
 
-    // Start from the settled state for whatever the inputs are at time 0
+    // Inputs given by a testbench's own initial blocks arrive in any order at
+    // time 0, so the state is settled again whenever one of them changes then.
     initial begin
-        vout    = 0.0;
-        iq      = 0.0;
         cmp_out = 1'b0;
+        settle();
         #0 settle();
         forever begin
             #(STEP_NS) advance();
