@@ -107,9 +107,11 @@ plots: $(VENV)/bin/matplotlib-stamp layout
 	signoff sim $(CONFIG) psrr --corner tt --out $(PLOTS)/psrr -j 2 --at cout=0.7e-6,1.3e-6
 	signoff sim $(CONFIG) loadstep --corner tt --out $(PLOTS)/loadstep --at cout=1e-6 --at esr=0.05
 	signoff sim $(CONFIG) ladder --corner tt --out $(PLOTS)/ladder
+	signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model
 	$(VENV)/bin/python doc/plots/plot.py --loop $(PLOTS)/loop/spec/stability \
 	    --powerup $(PLOTS)/powerup/spec/startup --psrr $(PLOTS)/psrr/spec/psrr \
-	    --loadstep $(PLOTS)/loadstep/spec/loadstep --ladder $(PLOTS)/ladder/spec/ladder
+	    --loadstep $(PLOTS)/loadstep/spec/loadstep --ladder $(PLOTS)/ladder/spec/ladder \
+	    --model $(PLOTS)/model/spec/model/tt/model_vout.txt
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout/isagate_core.gds doc/plots/core_layout.png
 
 # ------------------------------------------------------------------------------

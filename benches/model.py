@@ -559,6 +559,18 @@ module model_step;
     ) dut (.vin(vin), .iload(iload), .vout(vout), .vref(vref), .trim(trim), .cmp_en(cmp_en),
            .cmp_clk(cmp_clk), .vtgt(vtgt), .cmp_out(cmp_out), .iq(iq));
 
+    // waveform for the datasheet plot, every 20 ns from 5 us before the step
+    integer wave;
+    initial begin
+        wave = $fopen("model_vout.txt", "w");
+        #({start - 5000});
+        repeat ({(stop - start + 5000) // 20 - 1}) begin
+            $fwrite(wave, "%.9e %.9f\\n", $realtime * 1e-9, vout);
+            #20;
+        end
+        $fclose(wave);
+    end
+
     initial begin
         #({before});
         settled = vout;
