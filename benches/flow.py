@@ -10,6 +10,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from bench_values import finite
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "isagate_trim"
 PLATFORM = "sky130hd"
@@ -26,13 +28,7 @@ class ReportError(Exception):
 # Report parsing
 # ------------------------------------------------------------------------------
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"{where}: not a number: {text!r}") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise ReportError(f"{where}: not a finite number: {text!r}")
-    return value
+    return finite(text, where, ReportError)
 
 
 def parse_corner_slack(text):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bench_values import finite, print_figures
+
 LIGHT = 1e-3
 HEAVY = 50e-3
 TRIM_LOAD = 10e-3
@@ -42,13 +44,7 @@ class ExtractError(Exception):
 # Output parsing
 # ------------------------------------------------------------------------------
 def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ExtractError(f"not a number in: {line.strip()}") from None
-    if not math.isfinite(value):
-        raise ExtractError(f"not a finite number in: {line.strip()}")
-    return value
+    return finite(text, line.strip(), ExtractError)
 
 
 def check_log(text):
@@ -838,8 +834,7 @@ def main():
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

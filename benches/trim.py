@@ -17,6 +17,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bench_values import finite, print_figures
+
 TRIM_VDD = 5.0
 TRIM_TEMP = 27
 TRIM_LOAD = 10e-3
@@ -48,13 +50,7 @@ FALLBACK = re.compile(r"transient op started|could not be simulated|dc solution 
 # Output parsing
 # ------------------------------------------------------------------------------
 def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"not a number in: {line.strip()}") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise MeasureError(f"not a finite number in: {line.strip()}")
-    return value
+    return finite(text, line.strip(), MeasureError)
 
 
 def parse_log(text):
@@ -293,8 +289,7 @@ def main():
         print(f"trim: {failure}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 
