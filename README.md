@@ -41,6 +41,7 @@ hand-written SPICE subcircuit in `design/`, except the ladder, which
 | Trim comparator | isagate_comparator | design/isagate_comparator.sp |
 | Regulator, top level | isagate_regulator, isagate_top | design/ |
 | Trim search | isagate_trim | rtl/isagate_trim.sv |
+| Real-number model | isagate_model | model/isagate_model.sv |
 
 ## 2. Ports
 
@@ -67,8 +68,9 @@ the output has not settled at the sample, and a bit can be cleared wrongly.
 ## 3. Results
 
 The table below gives the figures at tt (5.0 V, 27 C) and the worst of the
-four locked corners, from the clean-clone run of `.ci/run` on commit 97d67a2
-(2026-12-24). Figures marked extracted come from testbenches that hold the
+four locked corners, from the clean-clone run of `.ci/run` on commit c159a2c
+(2026-12-24). The datasheet, `doc/datasheet.rst`, gives every corner and
+the typical curves. Figures marked extracted come from testbenches that hold the
 drawn core as its extracted netlist (capacitance only), with the other
 blocks as schematics with junction areas and estimated wire loads. Signoff's
 own table marks them "on the schematic", because those other blocks are not
@@ -95,6 +97,11 @@ hold the core.
 | Trim step | 0.400% | 0.398 to 0.403% | schematic | 0.39 to 0.41% (project rows) |
 | Level shifter delay, 3.0 and 5.5 V | 5.7 ns | 6.0 ns (ff_hot, 3.0 V) | schematic | 100 ns (project row) |
 | Wrong comparator decisions | 0 | 0 | schematic | 0 (project row) |
+| Model undershoot against the transistors' | 1.65% | 1.92% (ff_cold) | model and extracted | 15% |
+| Trim search testbench around the model, failed cases | 0 of 28 | | model and RTL | 0 |
+| Unknown outputs after reset, Icarus | 0 | | RTL | 0 |
+| Setup and hold slack, slow and fast, 5% derate, 10 MHz | 76.79 ns, 0.089 ns | | routed | 0 ns min |
+| Routing and DRC violations of the trim search | 0 | | routed | 0 |
 
 The drawn core (isagate_core, 276.5 by 56 um) passes DRC in the kit's
 KLayout deck and in Magic's full rules, and its LVS matches, in the same
@@ -117,17 +124,23 @@ from `make plots` (`doc/plots/plot.py`).
 
 The project is judged by `signoff`, a sign-off command installed on the
 machine, which this project needs. Only its last line SIGNOFF PASS means
-signed off. The whole of `.ci/run` on a clean clone of commit 97d67a2
-(packages, tests and sign-off of both configurations, same figures) took
-947 s of wall time on 8 cores. The core's configuration ended SIGNOFF PASS.
-The regulator's ended SIGNOFF OPEN: every transistor row of the
-specification is met at the four corners, with the core extracted, and the
-rows and parts not built yet (the real-number model, the logic's own bench
-and reset test, its flow, and the model and logic faults) are listed in
-`signoff/pending`, which CI prints. While they stand, the verdict is not
-SIGNOFF PASS. Two planted faults are caught in that run: a via left out of
-the follower's V1 in the layout script (by LVS) and crossed enable lines on
-the comparator's input select (by its decision row).
+signed off. The whole of `.ci/run` on a clean clone of commit c159a2c
+(packages, tests and sign-off of both configurations) took 1304 s of wall
+time on 8 cores, about 2 minutes over the 20 minutes aimed at, because the
+model's bench, the logic testbenches, the flow and their faults were added.
+Both configurations ended SIGNOFF PASS, with `signoff/pending` empty. Every
+row of the specification is met at the four corners, with the core
+extracted. The quiescent stretch row (40 uA) is printed as missed at
+58.4 uA, and gates nothing. Four planted faults are caught in that run: a
+via left out of the follower's V1 in the layout script (by LVS), crossed
+enable lines on the comparator's input select (by its decision row), a
+ladder step resistor typed 3 um too long (by the largest trim step row,
+0.546 to 0.550% against 0.41%), and a trim search that builds its next
+trial from the result as it stood before the decision (by the logic
+testbench, 15 failed cases). The ladder fault also moves the model. The
+model bench at tt, run outside CI on a patched copy of c159a2c, printed a
+largest trim step of 0.548% against 0.400%, and an output at code 31 of
+1.9159 V against 1.9141 V.
 
 The design review of the plan and of the first cut, with the run that covers
 each finding and what extraction did, is in `doc/design_review.rst`. The
@@ -145,12 +158,15 @@ KLayout. Two commands set up and run the main job and the tests:
 
 ```
 make top      # whole macro at tt: power-up, trim search through d_cosim, 50 mA
-make test     # unit tests of the trim measurement, trim search and flow reports
+make test     # unit tests of the trim measurement, model extraction, logic and flow reports
 ```
 
 `make layout` draws the core into build/layout/isagate_core.gds, and every
 simulation target makes it first. `make sim BENCH=stability` runs one
-testbench at one corner (CORNER=tt by default), `make signoff` runs the whole
+testbench at one corner (CORNER=tt by default). `make sim BENCH=model`
+extracts the model's parameters at that corner and compares its load step
+with the transistors', and `make sim BENCH=logic` runs the trim search's
+testbenches around the model in Icarus. `make signoff` runs the whole
 sign-off, `make trim-codes` runs the trim search on transistors for four
 targets, `make flow` runs the trim search through the flow into build/flow,
 `make crossings` runs the corner crossings and the mismatch at the
