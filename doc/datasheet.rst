@@ -282,12 +282,12 @@ following steps.
    trial value, waits 32 clocks and samples CMP_OUT. A trial bit is kept
    while the sense tap lies at or below VTGT.
 4. When done rises, CMP_EN is low again and the trim output holds the code
-   on TRIM[4:0] until the next reset.
+   on TRIM[4:0] until the next search or reset.
 
 The search ends on the highest code whose sense tap does not exceed VTGT, so
 the trimmed output lies within half a step of 1.8 V. A search takes 200
-clocks at most (0.2 ms). The comparator draws no current while CMP_EN is low, and its
-wake-up moves VOUT by 0.233 mV at most (project row: 3.6 mV).
+clocks at most (0.2 ms). The comparator draws no current while CMP_EN is
+low, and its wake-up moves VOUT by 0.233 mV at most (project row: 3.6 mV).
 
 8. Real-number model
 --------------------
@@ -370,8 +370,9 @@ transistors' in section 6.
 The trim search (rtl/isagate_trim.sv) is a successive approximation over
 the five bits with a reset code of 16. For each bit it walks the code one
 step a clock towards the trial value, so the error amplifier stays linear,
-then waits 32 clocks and samples CMP_OUT. A search takes 183 to 199 clocks
-in Icarus, the longest being a restart from code 0 or 31.
+then waits 32 clocks and samples CMP_OUT. In a short Icarus run of the
+search alone, outside CI, a search from reset to code 31 took 183 clocks,
+and a restart from code 31 to code 0 took 199.
 
 The search is checked in Icarus around the real-number model (section 8) by
 the command bench ``logic`` (benches/logic.py), which runs three testbenches.
