@@ -103,23 +103,27 @@ def read_ac(path, names):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def trim_bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
+def code_bit(bit, level):
+    """Bit of the control voltage on node code, as a B-source expression.
+
+    The node sits half a code up, so floor() never meets an exact integer.
+    """
+    weight = 1 << bit
+    return f"{level} * (floor(v(code)/{weight}) - 2*floor(v(code)/{2 * weight}))"
 
 
 def fixture(root, header, netlist, vcore, code):
     """Supplies, trim drivers and reference around a regulator deck.
 
     The trim bits follow the control voltage on node code, which a DC sweep
-    can step through every code. It sits half a code up, so floor() never
-    meets an exact integer.
+    can step through every code. benches/isagate_fixture.sp is not included
+    instead, because it includes the core's schematic, which would then stand
+    beside the extracted core of $SIGNOFF_NETLIST.
     """
     levels = "\n".join(f".include {root / 'design' / name}" for name in LEVELS)
     drivers = [f"VCODE   code     0 {code + 0.5}"]
     for bit in range(5):
-        weight = 1 << bit
-        drivers.append(f"BTRIM{bit} trim{bit}_s 0 V = {vcore} * "
-                       f"(floor(v(code)/{weight}) - 2*floor(v(code)/{2 * weight}))")
+        drivers.append(f"BTRIM{bit} trim{bit}_s 0 V = {code_bit(bit, vcore)}")
         drivers.append(f"RTRIM{bit} trim{bit}_s trim{bit} 1k")
     drivers = "\n".join(drivers)
     return f""".include {header}
@@ -137,7 +141,11 @@ RTGT    vtgt_s   vtgt    10k
 
 
 def blocks_deck(root, header, netlist, vdd, vcore):
-    """The regulator at code 16 with its loop closed for DC only."""
+    """The regulator at code 16 with its loop closed for DC only.
+
+    The macro's blocks are instantiated here rather than through isagate_top,
+    whose tap and fb are one net, because the loop is broken between them.
+    """
     out = []
     add = out.append
     add("* model extraction: blocks of the regulator in their own context")
@@ -232,9 +240,7 @@ def devices_deck(root, header, netlist, vdd):
     shifters do."""
     switches = []
     for bit in range(5):
-        weight = 1 << bit
-        switches.append(f"BS{bit}  s{bit}  0 V = {vdd} * "
-                        f"(floor(v(code)/{weight}) - 2*floor(v(code)/{2 * weight}))")
+        switches.append(f"BS{bit}  s{bit}  0 V = {code_bit(bit, vdd)}")
         switches.append(f"BSB{bit} s{bit}b 0 V = {vdd} - v(s{bit})")
     switches = "\n".join(switches)
     return f"""* model extraction: pass device and ladder
@@ -486,10 +492,8 @@ def fit_ea_limits(fb, current, fb_rest, vref, transconductance):
         return (ea(x, limit) - ea(fb_rest - vref, limit) - y) / scale
 
     (log_limit,), _ = least_squares(residual, [np.log(scale)])
-    limits = {"sink": float(np.exp(log_limit)), "source": source}
-    errors = [float(np.max(np.abs(residual([log_limit]))))]
-    limits["error"] = max(errors)
-    return limits
+    return {"sink": float(np.exp(log_limit)), "source": source,
+            "error": float(np.max(np.abs(residual([log_limit]))))}
 
 
 def step_deck(root, header, netlist, vcore):
@@ -635,10 +639,7 @@ def extract(workdir, values, vdd):
     parameters = {}
     notes = {}
 
-    ladder = read_table(workdir / "ladder.txt", 5) if (workdir / "ladder.txt").exists() else None
-    if ladder is None:
-        raise ExtractError("no output file ladder.txt")
-    ratios, sense_ratio, ladder_resistance = ladder_taps(ladder)
+    ratios, sense_ratio, ladder_resistance = ladder_taps(read_table(workdir / "ladder.txt", 5))
 
     # pass device
     sweep = read_table(workdir / "pass_vsg.txt", 2)
