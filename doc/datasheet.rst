@@ -140,7 +140,7 @@ ff_hot   ff       5.5 V      125 C        low, 1.98 V
 
 Every figure in this section, and in sections 8 to 10, comes from ``signoff
 run signoff/isagate.toml`` in the clean-clone run of ``.ci/run`` on commit
-c159a2c (2026-12-24, 1304 s wall on 8 cores). Figures marked extracted come
+5b304f2 (2026-12-24, 1402 s wall on 8 cores). Figures marked extracted come
 from testbenches that hold the drawn core as its extracted netlist
 (capacitance only), with the other blocks as schematics. Figures marked
 schematic come from block testbenches without the core. The limits are the

@@ -68,7 +68,7 @@ the output has not settled at the sample, and a bit can be cleared wrongly.
 ## 3. Results
 
 The table below gives the figures at tt (5.0 V, 27 C) and the worst of the
-four locked corners, from the clean-clone run of `.ci/run` on commit c159a2c
+four locked corners, from the clean-clone run of `.ci/run` on commit 5b304f2
 (2026-12-24). The datasheet, `doc/datasheet.rst`, gives every corner and
 the typical curves. Figures marked extracted come from testbenches that hold the
 drawn core as its extracted netlist (capacitance only), with the other
@@ -124,10 +124,11 @@ from `make plots` (`doc/plots/plot.py`).
 
 The project is judged by `signoff`, a sign-off command installed on the
 machine, which this project needs. Only its last line SIGNOFF PASS means
-signed off. The whole of `.ci/run` on a clean clone of commit c159a2c
-(packages, tests and sign-off of both configurations) took 1304 s of wall
-time on 8 cores, about 2 minutes over the 20 minutes aimed at, because the
-model's bench, the logic testbenches, the flow and their faults were added.
+signed off. The whole of `.ci/run` on a clean clone of commit 5b304f2
+(packages, tests and sign-off of both configurations) took 1402 s of wall
+time on 8 cores, over the 20 minutes aimed at, because the model's bench,
+the logic testbenches, the flow and their faults were added. An earlier run
+on c159a2c, with the same figures, took 1304 s.
 Both configurations ended SIGNOFF PASS, with `signoff/pending` empty. Every
 row of the specification is met at the four corners, with the core
 extracted. The quiescent stretch row (40 uA) is printed as missed at
