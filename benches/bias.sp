@@ -60,7 +60,7 @@ VDD    vin   vin_dut 0
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-XDUT   vin_dut 0 ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok isagate_bias
+XDUT   vin_dut 0 ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias isagate_bias
 
 * ------------------------------------------------------------------------------
 * Consumers

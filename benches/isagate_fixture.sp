@@ -40,13 +40,14 @@ VTGT    vtgt_s   0 1.2024
 RREF    vref_s   vref    10k
 RTGT    vtgt_s   vtgt    10k
 
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready
 +    isagate_top
 
 * logic input on the comparator output
 CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
 
 * The operating point can settle with the pass device off and the output
 * floating near its target, so start the solver from the regulated state.
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.xreg.xcore.vea)={vdd-1.9}
+.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.xreg.vea)={vdd-1.9}

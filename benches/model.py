@@ -28,7 +28,7 @@ CHECKED_CODES = (0, 16, 31)
 
 LEVELS = ("isagate_regulator.sp", "isagate_top.sp")
 
-VEA = "xreg.xcore.vea"
+VEA = "xreg.vea"
 GATE = "xreg.gate"
 
 # ngspice's last resorts, which give a state that need not be a DC solution
@@ -159,11 +159,12 @@ XLSEN  vin vcore 0 0     en  enb  isagate_level_shifter
 XLSCLK vin vcore 0 0     clk clkb isagate_level_shifter
 XCMP   vin vcore 0 sense vtgt clk clkb en enb ibn_cmp cmp_out isagate_comparator
 CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
 
 ILOAD  vout 0 {TRIM_LOAD}
 COUT   vout vesr {COUT}
 RESR   vesr 0 {ESR}
-XREG   vin 0 vout vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
+XREG   vin 0 vout vref vcore ready tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 
 * The loop is closed at DC through LDC, and fb is driven through CAC in AC.
@@ -508,11 +509,12 @@ RCLK    cmp_clk_s cmp_clk 1k
 ILOAD   vout 0 PWL(0 {LIGHT} {STEP_START} {LIGHT} {ramp} {HEAVY} {STEP_STOP} {HEAVY})
 COUT    vout vesr {COUT}
 RESR    vesr 0 {ESR}
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out isagate_top
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
 CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
 
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.xreg.xcore.vea)={{vdd-1.9}}
+.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.xreg.vea)={{vdd-1.9}}
 
 .control
 optran 1 1 1 0 1u 0

@@ -37,15 +37,16 @@ XLSEN  vin vcore 0 0     en  enb  isagate_level_shifter
 XLSCLK vin vcore 0 0     clk clkb isagate_level_shifter
 XCMP   vin vcore 0 sense vtgt clk clkb en enb ibn_cmp cmp_out isagate_comparator
 CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
 
 * regulator with the loop broken
-XREG   vin 0 vout vref tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
+XREG   vin 0 vout vref vcore ready tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 VINJ   fb tap DC 0 AC 1
 
 * start the solver near the regulated state
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(xreg.gate)={vdd-1.0} v(xreg.xcore.vea)={vdd-1.9}
+.nodeset v(xreg.gate)={vdd-1.0} v(xreg.vea)={vdd-1.9}
 
 * 10 GOhm from every node to ground. Without them the operating point did not
 * converge at 50 and 100 uA on the extracted core at ss_cold. The shunts load
@@ -56,9 +57,9 @@ VINJ   fb tap DC 0 AC 1
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
-save vout tap fb xreg.xcore.vea xreg.gate
+save vout tap fb xreg.vea xreg.gate
 op
-print v(vout) v(xreg.xcore.vea) v(xreg.gate)
+print v(vout) v(xreg.vea) v(xreg.gate)
 ac dec 40 1 1G
 
 * loop gain
@@ -78,14 +79,14 @@ let pm_min_deg = min(pm_first, pm_last)
 meas ac loop_dc_db find vdb(loop) at=1
 
 * gate pole, from amplifier output to pass gate
-let gate_gain = mag(v(xreg.gate)/v(xreg.xcore.vea))
+let gate_gain = mag(v(xreg.gate)/v(xreg.vea))
 meas ac gate_dc find gate_gain at=10
 let gate_3db = gate_dc/sqrt(2)
 meas ac gate_pole when gate_gain=gate_3db fall=1
 let gate_pole_ratio = gate_pole/crossover
 
 * amplifier output pole, above the lead-lag sections
-let ea_gain = mag(v(xreg.xcore.vea)/v(fb))
+let ea_gain = mag(v(xreg.vea)/v(fb))
 meas ac ea_gain_dc find ea_gain at=1
 meas ac ea_gain_1meg find ea_gain at=1Meg
 meas ac ea_gain_cross find ea_gain at=crossover

@@ -47,9 +47,10 @@ RTRIM1 trim1_s  trim1  1k
 RTRIM0 trim0_s  trim0  1k
 REN    cmp_en_s cmp_en 1k
 
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready
 +    isagate_top
 CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
 
 .control
 save vin vout cmp_out done cmp_en_s trim4_s trim3_s trim2_s trim1_s trim0_s

@@ -183,7 +183,7 @@ def deck(root, header, netlist, vcore):
                         continue
                     search.append(f"let vout_now = v(vout)[{index}]")
                     search.append(f"let vin_now = v(vin)[{index}]")
-                    search.append(f"let vea_now = v(xdut.xreg.xcore.vea)[{index}]")
+                    search.append(f"let vea_now = v(xdut.xreg.vea)[{index}]")
                     search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
                     search.append(
                         f"echo check vdd = {vdd} temp = {temp} iload = {load}"
@@ -229,14 +229,15 @@ VREF    vref_s   0 1.2
 VTGT    vtgt_s   0 1.2024
 RREF    vref_s   vref    10k
 RTGT    vtgt_s   vtgt    10k
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out isagate_top
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
 CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
 
 .include {root / 'benches' / 'sweep_hold.sp'}
 
 * start the solver from the regulated state, as the testbench fixture does
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.xreg.xcore.vea)={{vin_dc-1.9}}
+.nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.xreg.vea)={{vin_dc-1.9}}
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

@@ -2,7 +2,7 @@
 * isagate_bias.sp                    PTAT beta-multiplier bias with start-up
 * ==============================================================================
 
-.subckt isagate_bias vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok
+.subckt isagate_bias vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pd
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core

@@ -2,7 +2,7 @@
 * isagate_ea.sp                      Folded-cascode error amplifier
 * ==============================================================================
 
-.subckt isagate_ea vin gnd ref fb out ibn ibp
+.subckt isagate_ea vin gnd ref ss fb out ibn ibp
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -16,8 +16,13 @@ XMA    p    ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 nf=3  ad=2.32 a
 * Input pair
 * ------------------------------------------------------------------------------
 * fb sits on the diode side of the folding mirror, so out rises with fb.
+* The reference side holds two devices, and the lower gate of ref and ss
+* takes the tail, so the loop regulates fb to the lower of the two. XMDV
+* balances XMSS on the fb side and is held off by its gate at vin.
 XMFB   x    fb   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8  ad=11.6 as=13.1 pd=84.6 ps=95.3 $ weak inversion at 8 uA, gm near 150 uS
+XMDV   x    vin  tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8  ad=11.6 as=13.1 pd=84.6 ps=95.3 $ copy of XMFB, always off
 XMRF   y    ref  tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8  ad=11.6 as=13.1 pd=84.6 ps=95.3 $ copy of XMFB
+XMSS   y    ss   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8  ad=11.6 as=13.1 pd=84.6 ps=95.3 $ soft-start device, copy of XMRF
 
 * ------------------------------------------------------------------------------
 * Folding mirror and cascodes

@@ -5,13 +5,15 @@
 * ports, so that a stability testbench can break the loop between them. The top
 * level joins them.
 
-.subckt isagate_regulator vin gnd vout ref tap fb sense ibn_cmp
+.subckt isagate_regulator vin gnd vout ref vcore ready tap fb sense ibn_cmp
 + s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 
-XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok     isagate_bias
-XCORE  vin gnd ref fb gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isagate_core
-XPASS  vin gnd gate dis vout                                    isagate_pass
-XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
+XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias          isagate_bias
+XCORE  vin gnd ref ss fb vea gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isagate_core
+XPASS  vin gnd gate dis vout isense                                    isagate_pass
+XSS    vin vcore gnd ok ref pbias ss ready                             isagate_softstart
+XLIM   vin gnd isense vea pbias                                        isagate_limit
+XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b          isagate_ladder
 
 * wire loads
 CWGATE   gate    gnd 200f
@@ -23,5 +25,9 @@ CWIBBUF  ibn_buf gnd 20f
 CWIPBUF  ibp_buf gnd 20f
 CWOK     ok      gnd 10f
 CWDIS    dis     gnd 10f
+CWSS     ss      gnd 10f
+CWVEA    vea     gnd 10f
+CWISENSE isense  gnd 20f
+CWPBIAS  pbias   gnd 20f
 
 .ends isagate_regulator

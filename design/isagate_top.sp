@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt isagate_top VIN GND VOUT VREF VCORE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ CMP_EN CMP_CLK VTGT CMP_OUT
++ CMP_EN CMP_CLK VTGT CMP_OUT READY
 
 * level shifters
 XLS4    VIN VCORE GND TRIM4   s4  s4b  isagate_level_shifter
@@ -15,7 +15,7 @@ XLSEN   VIN VCORE GND CMP_EN  en  enb  isagate_level_shifter
 XLSCLK  VIN VCORE GND CMP_CLK clk clkb isagate_level_shifter
 
 * regulator, loop closed at fb
-XREG  VIN GND VOUT VREF fb fb sense ibn_cmp
+XREG  VIN GND VOUT VREF VCORE READY fb fb sense ibn_cmp
 +     s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_regulator
 
 * trim comparator
