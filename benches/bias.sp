@@ -160,6 +160,7 @@ end
 * ok on the dip
 let fall_sel = (1 - ok_high) * (time gt dip_start) * (time lt dip_low)
 let back_sel = ok_high * (time gt dip_low) * (time lt low_end)
+let ok_restarts = 0
 if vecmax(fall_sel) > 0
   let ok_fall_vin = vecmax(fall_sel*v(vin))
   print ok_fall_vin
@@ -172,6 +173,10 @@ if vecmax(back_sel) > 0
 else
   echo "ok did not return after the dip"
 end
+if vecmax(fall_sel) > 0 & vecmax(back_sel) > 0
+  let ok_restarts = 1
+end
+print ok_restarts
 
 * comparator input pulled to gnd
 let cmp0 = cmp_start - 10u
