@@ -289,10 +289,13 @@ proc draw_isagate_ea {} {
     lay_rect nwell 0.5 47.11 [expr {$pright + 0.475}] 53.775
     lay_strap 0.83 [expr {$pright + 0.145}] 53.3
 
-    # Input pair, ABBA ABBA with a dummy at each end, centred under XMPB.
-    # Fingers 1-2, 7-10 and 15-16 are XMFB, fingers 3-6 and 11-14 XMRF.
-    set x [expr {[lay_fx XMPB 0] - (18 * 1.29 + 0.29) / 2.0}]
-    lay_fet XMPAIR p $x 33.7 10 1 18 1 1
+    # Input pair, ABBA ABBA centred under XMPB, with the soft-start device
+    # and its balancing copy split around it as DSSD at each end, and a dummy
+    # at each end. Fingers 9-10, 15-18 and 23-24 are XMFB, 11-14 and 19-22
+    # XMRF, 3-6 and 27-30 XMSS, 1-2, 7-8, 25-26 and 31-32 XMDV, so all four
+    # share one centroid.
+    set x [expr {[lay_fx XMPB 0] - (18 * 1.29 + 0.29) / 2.0 - 8 * 1.29}]
+    lay_fet XMPAIR p $x 33.7 10 1 34 1 1
 
     # M1 copy in a well of its own on t1
     lay_fet XMRC p 71.8 32.5 11 0.5 1 1 1
@@ -380,7 +383,7 @@ proc draw_isagate_ea {} {
     lay_drop XMTB {0 2 4 6 8} 53.1
     lay_drop XMA {0 2} 53.1
     lay_drop XMC {0 2} 53.1
-    lay_drop XMPAIR {0 1 3 5 7 9 11 13 15 17 18} 44.355
+    lay_drop XMPAIR {0 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 33 34} 44.355
     lay_drop XMRC 0 44.155
     foreach name {XMCN XMSK} {lay_drop $name 0 3.0}
     lay_drop XMBXY {1 3} 3.0
@@ -388,7 +391,7 @@ proc draw_isagate_ea {} {
 
     foreach name {XMBP XMPB XMSL XMRC XMCN} {lay_diode $name 1}
     lay_tie XMPAIR 0 0
-    lay_tie XMPAIR 18 17
+    lay_tie XMPAIR 34 33
 
     # --------------------------------------------------------------------------
     # Nets
@@ -408,44 +411,76 @@ proc draw_isagate_ea {} {
     lay_via1 $x 44.355
     lay_m2 $x 50.0 $x 44.355
 
+    # Gate buses under the pair, from the top: fb on metal2 at 31.8, ref on
+    # metal1 at 31.0 and out on metal2, vin for XMDV on metal2 at 30.3, ss on
+    # metal1 at 29.6 and out on metal2. The end groups drop on metal1, past
+    # the metal2 buses of the middle.
+
     # fb: XMFB gate groups on metal2
-    foreach {j1 j2} {1 2 7 10 15 16} {
+    foreach {j1 j2} {9 10 15 18 23 24} {
         lay_gates XMPAIR $j1 $j2
         set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
         lay_via1 $x [lay_gy XMPAIR]
         lay_m2 $x [lay_gy XMPAIR] $x 31.8
     }
-    lay_m2 [lay_sx XMPAIR 16] 31.8 0.15 31.8
+    lay_m2 [lay_sx XMPAIR 24] 31.8 0.15 31.8
 
-    # ref: XMRF gate groups on metal1, metal2 past the y drop
-    foreach {j1 j2} {3 6 11 14} {
+    # ref: XMRF gate groups on metal1, out on metal2 from the left group
+    foreach {j1 j2} {11 14 19 22} {
         lay_gates XMPAIR $j1 $j2
         set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
         lay_path metal1 0.23 $x [lay_gy XMPAIR] $x 31.0
     }
-    lay_path metal1 0.3 14.0 31.0 [lay_sx XMPAIR 13] 31.0
-    lay_via1 14.0 31.0
-    lay_m2 14.0 31.0 0.15 31.0
+    set x [lay_sx XMPAIR 13]
+    lay_path metal1 0.3 $x 31.0 [lay_sx XMPAIR 21] 31.0
+    lay_via1 $x 31.0
+    lay_m2 $x 31.0 0.15 31.0
+
+    # vin: XMDV gate groups to the lead-lag capacitors' metal3 plane, which
+    # is vin, through the gap between the first two units
+    foreach {j1 j2} {1 2 7 8 25 26 31 32} {
+        lay_gates XMPAIR $j1 $j2
+        set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
+        lay_path metal1 0.23 $x [lay_gy XMPAIR] $x 30.3
+        lay_via1 $x 30.3
+    }
+    lay_m2 [lay_sx XMPAIR 2] 30.3 [lay_sx XMPAIR 32] 30.3
+    lay_via2 30.93 30.3
+
+    # ss: XMSS gate groups on metal1, out on metal2
+    foreach {j1 j2} {3 6 27 30} {
+        lay_gates XMPAIR $j1 $j2
+        set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
+        lay_path metal1 0.23 $x [lay_gy XMPAIR] $x 29.6
+    }
+    set x [lay_sx XMPAIR 5]
+    lay_path metal1 0.3 $x 29.6 [lay_sx XMPAIR 29] 29.6
+    lay_via1 $x 29.6
+    lay_m2 $x 29.6 0.15 29.6
 
     # x: pair drains out to the right, down to the mirror and XMCX
-    lay_bar XMPAIR {2 8 10 16} 40.5 40.3
-    lay_via1 40.3 40.5
-    lay_path metal1 0.23 40.3 40.5 40.3 12.4
-    lay_via1 40.3 12.4
+    set xx [expr {[lay_sx XMPAIR 34] + 2.2}]
+    lay_bar XMPAIR {2 8 10 16 18 24 26 32} 40.5 $xx
+    lay_via1 $xx 40.5
+    lay_path metal1 0.23 $xx 40.5 $xx 12.4
+    lay_via1 $xx 12.4
+    lay_m2 $xx 12.4 40.3 12.4
     lay_bar XMBXY {0 4} 8.8
     lay_bar XMCX 0 8.8
     lay_m2 40.3 12.4 40.3 8.8 [lay_sx XMBXY 0] 8.8
 
     # y: pair drains out to the left, down to the mirror, XMCY and XMBD
-    lay_bar XMPAIR {4 6 12 14} 37.0 13.0
-    lay_via1 13.0 37.0
-    lay_path metal1 0.23 13.0 37.0 13.0 30.3
-    lay_via1 13.0 30.3
+    set xy [expr {[lay_sx XMPAIR 0] - 1.7}]
+    lay_bar XMPAIR {4 6 12 14 20 22 28 30} 37.0 $xy
+    lay_via1 $xy 37.0
+    lay_path metal1 0.23 $xy 37.0 $xy 13.5
+    lay_via1 $xy 13.5
+    lay_m2 $xy 13.5 13.0 13.5
     lay_bar XMBXY 2 10.0
     lay_bar XMCY 1 10.0
     set x [lay_fx XMBD 0]
     lay_via1 $x [lay_gy XMBD]
-    lay_m2 13.0 30.3 13.0 10.0 [lay_sx XMBXY 2] 10.0
+    lay_m2 13.0 13.5 13.0 10.0 [lay_sx XMBXY 2] 10.0
     lay_m2 13.0 10.0 $x 10.0 $x [lay_gy XMBD]
 
     # ibp: cascode and sink gates, bridged over the mirror gate
@@ -524,7 +559,7 @@ proc draw_isagate_ea {} {
     }
 
     # Port labels
-    foreach {name y} [list ibn 46.3 fb 31.8 ref 31.0 ibp [lay_gy XMCY]] {
+    foreach {name y} [list ibn 46.3 fb 31.8 ref 31.0 ss 29.6 ibp [lay_gy XMCY]] {
         lay_label $name 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
     }
 }
@@ -880,6 +915,14 @@ proc draw_isagate_core {} {
         lay_rect $layer [expr {$ea_width - 1.0}] [expr {$height - 3}] [expr {$x0(XBUF) + 1.0}] $height
     }
     lay_m2 [expr {$ea_width - 0.5}] 26.6 [expr {$x0(XBUF) + 0.5}] 26.6
+
+    # vea leaves the core at its foot on metal3, over the ground rail and away
+    # from the gate, for the current limit
+    set x [expr {$ea_width + $gap / 2.0}]
+    lay_via2 $x 26.6
+    lay_rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 26.6
+    box values [expr {$x - 0.2}]um 0um [expr {$x + 0.2}]um 1um
+    label vea c metal3
 
     # Ports of the core over those of the blocks
     foreach cell {XEA XBUF} {
