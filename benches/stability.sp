@@ -48,11 +48,13 @@ VINJ   fb tap DC 0 AC 1
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
 .nodeset v(xreg.gate)={vdd-1.0} v(xreg.vea)={vdd-1.9}
 
-* 10 GOhm from every node to ground. Without them the operating point did not
-* converge at 50 and 100 uA on the extracted core at ss_cold. The shunts load
-* the ladder's taps and lift VOUT by about 0.25%, which the loop gain does not
-* notice, so they are used here and in no testbench that measures accuracy.
-.options rshunt=1e10
+* The bias's ok delay node is pulled up by only 20 nA, so gmin stepping holds
+* it low, with ok and the whole regulator off, until gmin falls below a few
+* nS. The regulator then has to jump from off to regulating in one step, and
+* at 50 to 200 uA at ss_cold that step failed. This resistor lets the node
+* follow its pull-up's source through the stepping. Both ends sit at VIN at
+* the operating point, so it carries no current there.
+RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.
