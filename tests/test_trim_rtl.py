@@ -21,4 +21,4 @@ def test_ideal_codes_and_restart(tmp_path):
     summary = re.search(r"^failures = (\d+)$", result.stdout, re.M)
     assert summary, result.stdout
     assert int(summary.group(1)) == 0, result.stdout
-    assert [int(ideal) for ideal, _ in passes] == [0, 12, 16, 20, 31, 31, 5]
+    assert [int(ideal) for ideal, _ in passes] == [0, 12, 16, 20, 31, 31, 5, 20, 9]
