@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +18,7 @@ BENCHES = ROOT / "benches" / "logic"
 RUNS = {
     "tb_trim_search": ([BENCHES / "tb_trim_search.sv", BENCHES / "trim_part.sv", TRIM, MODEL], "failures"),
     "tb_trim_sequence": ([BENCHES / "tb_trim_sequence.sv", BENCHES / "trim_part.sv", TRIM, MODEL], "failures"),
+    "tb_trim_power": ([BENCHES / "tb_trim_power.sv", BENCHES / "trim_part.sv", TRIM, MODEL], "failures"),
     "tb_trim_reset": ([BENCHES / "tb_trim_reset.sv", TRIM], "reset_unknowns"),
 }
 
@@ -88,25 +90,24 @@ def compile_bench(top, sources, folder):
     return binary
 
 
+def simulate(top, binary, folder):
+    log = folder / f"{top}.log"
+    with open(log, "w") as output:
+        status = subprocess.run(["vvp", "-n", str(binary)], stdout=output, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        raise BenchError(f"vvp failed on {top} with status {status}:\n{text}")
+    return text
+
+
 def run_benches(folder):
     binaries = {top: compile_bench(top, sources, folder) for top, (sources, _) in RUNS.items()}
 
-    # two simulations at a time at most
-    outputs = {}
-    tops = list(RUNS)
-    for first in range(0, len(tops), 2):
-        running = {}
-        for top in tops[first:first + 2]:
-            log = open(folder / f"{top}.log", "w")
-            running[top] = (subprocess.Popen(["vvp", "-n", str(binaries[top])], stdout=log,
-                                             stderr=subprocess.STDOUT, text=True), log)
-        for top, (process, log) in running.items():
-            status = process.wait()
-            log.close()
-            outputs[top] = (folder / f"{top}.log").read_text()
-            if status != 0:
-                raise BenchError(f"vvp failed on {top} with status {status}:\n{outputs[top]}")
-    return outputs
+    # Two simulations at a time at most. The search bench is the longest and
+    # comes first, so the others run one after another beside it.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {top: pool.submit(simulate, top, binary, folder) for top, binary in binaries.items()}
+        return {top: job.result() for top, job in jobs.items()}
 
 
 def main():

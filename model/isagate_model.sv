@@ -67,6 +67,29 @@ module isagate_model #(
     parameter string LADDER_TAPS_FILE        = "",         // fb ratio per code from the ladder sweep, "code ratio" lines
 
     // -------------------------------------------------------------------------
+    // Supply monitor and soft-start (model bench)
+    // -------------------------------------------------------------------------
+    parameter real   OK_SUPPLY               = 2.5,        // V, VIN above which ok may rise, design value
+    parameter real   OK_DELAY                = 23.9e-6,    // s, ok after VIN passes OK_SUPPLY, power-up transient
+    parameter real   SOFTSTART_CURRENT       = 155.5e-9,   // A, into ss on the ramp, DC sweep of ss held
+    parameter real   SOFTSTART_CAPACITANCE   = 5.29e-12,   // F, at ss halfway up the ramp, test current AC
+    parameter real   SOFTSTART_HEADROOM      = 10e-6,      // V, vin - ss at rest, operating point
+    parameter real   READY_LEVEL             = 2.01,       // V, ss at which READY rises, DC sweep of ss held
+
+    // -------------------------------------------------------------------------
+    // Current limit, VOUT held through 50 mOhm (model bench)
+    // -------------------------------------------------------------------------
+    // The first-cut limit block limits nothing, so these are the pass
+    // device's own currents with the loop at full drive.
+    parameter real   LIMIT_SUPPLY_LOW        = 3.0,        // V, VIN of the low points
+    parameter real   LIMIT_SUPPLY_HIGH       = 5.5,        // V, VIN of the high points
+    parameter real   LIMIT_VOUT              = 1.62,       // V, VOUT 10% low, the regulation points
+    parameter real   LIMIT_REGULATION_LOW    = 247.5e-3,   // A, at LIMIT_VOUT and LIMIT_SUPPLY_LOW, operating point
+    parameter real   LIMIT_REGULATION_HIGH   = 375.9e-3,   // A, at LIMIT_VOUT and LIMIT_SUPPLY_HIGH
+    parameter real   LIMIT_SHORT_LOW         = 305.9e-3,   // A, VOUT at 0 V and LIMIT_SUPPLY_LOW
+    parameter real   LIMIT_SHORT_HIGH        = 473.4e-3,   // A, VOUT at 0 V and LIMIT_SUPPLY_HIGH
+
+    // -------------------------------------------------------------------------
     // Supply current
     // -------------------------------------------------------------------------
     parameter real   QUIESCENT_CURRENT       = 54.0e-6,    // A, VIN current less load and ladder at 1 mA (model bench)
@@ -81,7 +104,8 @@ module isagate_model #(
     input  logic       cmp_clk,
     input  real        vtgt,
     output logic       cmp_out,
-    output real        iq
+    output real        iq,
+    output logic       ready
 );
 
     localparam real PI       = 3.14159265358979;
@@ -92,7 +116,7 @@ module isagate_model #(
     // -------------------------------------------------------------------------
     // State
     // -------------------------------------------------------------------------
-    real ea_input;            // fb - vref behind the transconductance pole
+    real ea_input;            // fb - reference behind the transconductance pole
     real vea;                 // EA output
     real lead_1;              // Cz1 node less vin
     real lead_2;              // Cz2 node less vin
@@ -103,6 +127,10 @@ module isagate_model #(
     real sense;
     real pass_current;
     real tap_ratio [CODES];
+    real supply_time;         // since VIN last passed OK_SUPPLY
+    logic ok;
+    real ss;
+    real reference;           // the lower of vref and ss
 
     // -------------------------------------------------------------------------
     // Ladder
@@ -150,6 +178,28 @@ module isagate_model #(
         triode     = (vsd >= saturation) ? 1.0 : 1.0 - (1.0 - vsd / saturation) ** 2;
         return PASS_SPECIFIC_CURRENT * inversion ** PASS_EXPONENT
                * (1.0 + PASS_LENGTH_MODULATION * (vsd - PASS_FIT_VSD)) * triode;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Current limit
+    // -------------------------------------------------------------------------
+    // Linear between the held points in VIN and in VOUT, and flat outside
+    function automatic real current_limit(input real vout_now);
+        real along, height, regulation, into_short;
+        along      = (vin - LIMIT_SUPPLY_LOW) / (LIMIT_SUPPLY_HIGH - LIMIT_SUPPLY_LOW);
+        along      = (along < 0.0) ? 0.0 : (along > 1.0) ? 1.0 : along;
+        height     = vout_now / LIMIT_VOUT;
+        height     = (height < 0.0) ? 0.0 : (height > 1.0) ? 1.0 : height;
+        regulation = LIMIT_REGULATION_LOW + along * (LIMIT_REGULATION_HIGH - LIMIT_REGULATION_LOW);
+        into_short = LIMIT_SHORT_LOW + along * (LIMIT_SHORT_HIGH - LIMIT_SHORT_LOW);
+        return into_short + height * (regulation - into_short);
+    endfunction
+
+    function automatic real pass_current_at(input real vsg, input real vout_now);
+        real free, limit;
+        free  = pass_id(vsg, vin - vout_now);
+        limit = current_limit(vout_now);
+        return (free < limit) ? free : limit;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -201,9 +251,10 @@ module isagate_model #(
         real gate_now;
         gate_now = follower_target(vea_settled(vout_now, code));
         if (gate_now > vin) gate_now = vin;
-        return pass_id(vin - gate_now, vin - vout_now) - load - vout_now / LADDER_RESISTANCE;
+        return pass_current_at(vin - gate_now, vout_now) - load - vout_now / LADDER_RESISTANCE;
     endfunction
 
+    // output after the soft-start ramp has ended
     function automatic real settled_vout_at(input int code, input real load);
         real low, high, middle;
         if (vin <= 0.0) return 0.0;
@@ -225,21 +276,39 @@ module isagate_model #(
         return SENSE_RATIO * settled_vout(code);
     endfunction
 
+    // A supply below OK_SUPPLY gives the state before power-up, any other the
+    // state after the soft-start ramp.
     task automatic settle();
         int code;
-        code      = $isunknown(trim) ? NOMINAL : trim;
-        vcap      = settled_vout(code);
-        vea       = vea_settled(vcap, code);
-        ea_input  = fb_ratio(code) * vcap - vref;
-        gate      = follower_target(vea);
-        if (gate > vin) gate = vin;
+        code = $isunknown(trim) ? NOMINAL : trim;
+        if (vin < OK_SUPPLY) begin
+            supply_time = 0.0;
+            ok          = 1'b0;
+            ss          = 0.0;
+            reference   = 0.0;
+            vcap        = 0.0;
+            vea         = vin;
+            gate        = vin;
+            ea_input    = 0.0;
+        end else begin
+            supply_time = OK_DELAY;
+            ok          = 1'b1;
+            ss          = vin - SOFTSTART_HEADROOM;
+            reference   = (ss < vref) ? ss : vref;
+            vcap        = settled_vout(code);
+            vea         = vea_settled(vcap, code);
+            ea_input    = fb_ratio(code) * vcap - vref;
+            gate        = follower_target(vea);
+            if (gate > vin) gate = vin;
+        end
+        ready     = ok && ss >= READY_LEVEL;
         gate_rate = 0.0;
         lead_1    = vea - vin;
         lead_2    = vea - vin;
         vout      = vcap;
         fb        = fb_ratio(code) * vout;
         sense     = SENSE_RATIO * vout;
-        pass_current = pass_id(vin - gate, vin - vout);
+        pass_current = pass_current_at(vin - gate, vout);
         iq        = QUIESCENT_CURRENT + pass_current - iload;
     endtask
 
@@ -255,9 +324,17 @@ module isagate_model #(
         code = $isunknown(trim) ? NOMINAL : trim;
         fb   = fb_ratio(code) * vout;
 
+        // supply monitor, then ss charged from ok and emptied while it is low
+        supply_time = (vin < OK_SUPPLY) ? 0.0 : supply_time + STEP_S;
+        ok = supply_time >= OK_DELAY;
+        if (!ok) ss = 0.0;
+        else if (ss < vin - SOFTSTART_HEADROOM) ss = ss + STEP_S * SOFTSTART_CURRENT / SOFTSTART_CAPACITANCE;
+        ready     = ok && ss >= READY_LEVEL;
+        reference = (ss < vref) ? ss : vref;
+
         // EA input behind the folding pole, then its output node, each an
         // exact step with its neighbours held
-        ea_input = (fb - vref) + (ea_input - (fb - vref))
+        ea_input = (fb - reference) + (ea_input - (fb - reference))
                    * $exp(-STEP_S * 2.0 * PI * EA_TRANSCONDUCTANCE_HZ);
         conductance = 1.0 / EA_OUTPUT_RESISTANCE + 1.0 / LEAD_RESISTANCE_1 + 1.0 / LEAD_RESISTANCE_2;
         drive = ea_current(ea_input)
@@ -296,8 +373,17 @@ module isagate_model #(
             gate_rate = 0.0;
         end
 
+        // The follower holds the gate and its own input at vin until ok.
+        if (!ok) begin
+            vea       = vin;
+            lead_1    = 0.0;
+            lead_2    = 0.0;
+            gate      = vin;
+            gate_rate = 0.0;
+        end
+
         // output node, Cout behind its ESR
-        pass_current = pass_id(vin - gate, vin - vout);
+        pass_current = pass_current_at(vin - gate, vout);
         cap_current  = pass_current - iload - vout / LADDER_RESISTANCE;
         vcap  = vcap + STEP_S * cap_current / OUTPUT_CAPACITANCE;
         if (vcap < 0.0) vcap = 0.0;

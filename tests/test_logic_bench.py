@@ -74,3 +74,13 @@ def test_empty_output_refused():
 def test_missing_source_refused(tmp_path):
     with pytest.raises(logic.BenchError):
         logic.compile_bench("tb_trim_search", [tmp_path / "absent.sv"], tmp_path)
+
+
+def test_failed_simulation_refused(tmp_path):
+    with pytest.raises(logic.BenchError, match="vvp failed"):
+        logic.simulate("tb_trim_power", tmp_path / "absent.vvp", tmp_path)
+
+
+def test_every_bench_has_its_sources():
+    for top, (sources, _) in logic.RUNS.items():
+        assert all(path.is_file() for path in sources), top

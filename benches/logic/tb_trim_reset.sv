@@ -11,6 +11,7 @@ module tb_trim_reset;
     logic       clk   = 1'bx;
     logic       rst_n = 1'bx;
     logic       start = 1'bx;
+    logic       ready = 1'bx;
     logic       cmp   = 1'bx;
     logic [4:0] trim;
     logic       cmp_en, busy, done;
@@ -44,10 +45,11 @@ module tb_trim_reset;
         endcase
     endfunction
 
-    // Start and cmp change every 100 ns to 0, 1 or X while wild
+    // Start, ready and cmp change every 100 ns to 0, 1 or X while wild
     always #100 begin
         if (wild) begin
             start = any_level();
+            ready = any_level();
             cmp   = any_level();
         end
     end
@@ -92,18 +94,23 @@ module tb_trim_reset;
         phase = "reset held, clock running, inputs toggling";
         #1000  wild = 1'b0;
         start = 1'b0;
+        ready = 1'bx;
         cmp   = 1'b0;
-        phase = "reset held, inputs known";
+        phase = "reset held, ready unknown";
         #2200  rst_n = 1'b1;
-        phase = "after release, inputs known";
+        phase = "after release, ready unknown";
     endtask
 
+    // The start is held while ready is still unknown, then ready rises.
     task automatic search_to_end(output bit finished);
         int clocks;
-        phase = "search after release";
+        phase = "start held, ready unknown";
         known_cmp = 1'b1;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
+        repeat (20) @(negedge clk);
+        ready = 1'b1;
+        phase = "search after release";
         clocks = 0;
         while (done !== 1'b1 && clocks < SEARCH_CLOCKS) begin
             @(negedge clk);

@@ -17,7 +17,7 @@ module tb_trim_sequence;
 
     always #500 clk = ~clk;
 
-    // expected code 8, so a restart walks away from it first
+    // expected code 7, so a restart walks away from it first
     trim_part #(.ERROR(0.035), .DRAW_OFFSET(1'b1), .OFFSET(-0.8e-3)) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
         .trim(trim), .cmp_en(cmp_en), .busy(busy), .done(done));

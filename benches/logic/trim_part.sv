@@ -4,9 +4,12 @@
 `timescale 1ns / 1ps
 
 module trim_part #(
-    parameter real ERROR       = 0.0,
-    parameter bit  DRAW_OFFSET = 1'b0,
-    parameter real OFFSET      = 0.0
+    parameter real ERROR        = 0.0,
+    parameter bit  DRAW_OFFSET  = 1'b0,
+    parameter real OFFSET       = 0.0,
+    parameter bit  POWERED      = 1'b1,
+    parameter real RAMP_CURRENT = 0.0,
+    parameter bit  IGNORE_READY = 1'b0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,29 +20,72 @@ module trim_part #(
     output logic       done
 );
 
-    localparam real VIN   = 5.0;
-    localparam real VREF  = 1.2;
-    localparam real VTGT  = 1.2024;
-    localparam real ILOAD = 10e-3;
+    localparam real VIN_ON = 5.0;
+    localparam real VTGT   = 1.2024;
 
+    // A part that is not powered starts with VIN at 0 V and ramps it itself.
+    real  vin   = POWERED ? VIN_ON : 0.0;
+    real  vref  = 1.2;
+    real  vtgt  = VTGT;
+    real  iload = 10e-3;
     real  vout, iq;
-    logic cmp;
+    logic cmp, ready;
 
-    // Parts without a drawn offset keep the model's own typical value.
-    if (DRAW_OFFSET) begin : chip
-        isagate_model #(.UNTRIMMED_ERROR(ERROR), .COMPARATOR_OFFSET(OFFSET)) model (
-            .vin(VIN), .iload(ILOAD), .vout(vout), .vref(VREF), .trim(trim),
-            .cmp_en(cmp_en), .cmp_clk(clk), .vtgt(VTGT), .cmp_out(cmp), .iq(iq));
+    // Parts without a drawn offset keep the model's own typical value, and
+    // parts without a ramp current keep the model's own soft-start.
+    if (DRAW_OFFSET && RAMP_CURRENT > 0.0) begin : chip
+        isagate_model #(.UNTRIMMED_ERROR(ERROR), .COMPARATOR_OFFSET(OFFSET), .SOFTSTART_CURRENT(RAMP_CURRENT))
+            model (.*, .cmp_clk(clk), .cmp_out(cmp));
+    end else if (DRAW_OFFSET) begin : chip
+        isagate_model #(.UNTRIMMED_ERROR(ERROR), .COMPARATOR_OFFSET(OFFSET))
+            model (.*, .cmp_clk(clk), .cmp_out(cmp));
+    end else if (RAMP_CURRENT > 0.0) begin : chip
+        isagate_model #(.UNTRIMMED_ERROR(ERROR), .SOFTSTART_CURRENT(RAMP_CURRENT))
+            model (.*, .cmp_clk(clk), .cmp_out(cmp));
     end else begin : chip
-        isagate_model #(.UNTRIMMED_ERROR(ERROR)) model (
-            .vin(VIN), .iload(ILOAD), .vout(vout), .vref(VREF), .trim(trim),
-            .cmp_en(cmp_en), .cmp_clk(clk), .vtgt(VTGT), .cmp_out(cmp), .iq(iq));
+        isagate_model #(.UNTRIMMED_ERROR(ERROR))
+            model (.*, .cmp_clk(clk), .cmp_out(cmp));
     end
 
+    // IGNORE_READY gives the search of a control part that does not wait.
     isagate_trim search (
-        .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
+        .clk(clk), .rst_n(rst_n), .start(start), .ready(IGNORE_READY ? 1'b1 : ready), .cmp(cmp),
         .trim(trim), .cmp_en(cmp_en), .busy(busy), .done(done));
 
+    // -------------------------------------------------------------------------
+    // Supply
+    // -------------------------------------------------------------------------
+    task automatic ramp_supply(input real level, input int nanoseconds);
+        real from;
+        int  steps;
+        from  = vin;
+        steps = nanoseconds / 100;
+        for (int step = 1; step <= steps; step++) begin
+            #100 vin = from + (level - from) * step / steps;
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Comparator use without ready
+    // -------------------------------------------------------------------------
+    // ready passes two synchronising flops before the search drops cmp_en, so
+    // cmp_en may stay high for three clocks after ready falls, and no longer.
+    localparam int READY_LATENCY = 3;
+
+    int clocks_unready    = 0;
+    bit enabled_unready   = 1'b0;
+    always @(posedge clk) begin
+        if (cmp_en === 1'b1 && ready !== 1'b1 && !IGNORE_READY) begin
+            clocks_unready++;
+            if (clocks_unready > READY_LATENCY) enabled_unready = 1'b1;
+        end else begin
+            clocks_unready = 0;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Expected code
+    // -------------------------------------------------------------------------
     function automatic real seen(input int code);
         return chip.model.settled_sense(code) + chip.model.COMPARATOR_OFFSET;
     endfunction
@@ -81,10 +127,10 @@ module trim_part #(
         int expected;
         expected = expected_code();
         pass = monotonic() && done === 1'b1 && busy === 1'b0 && cmp_en === 1'b0
-               && trim === 5'(expected) && searches == starts;
-        $display("%-4s  %-22s  error %+8.5f  offset %+7.4f mV  margin %7.4f mV  expected %2d  final %2d  done %b  busy %b  cmp_en %b  searches %0d  monotonic %b",
+               && trim === 5'(expected) && searches == starts && !enabled_unready;
+        $display("%-4s  %-22s  error %+8.5f  offset %+7.4f mV  margin %7.4f mV  expected %2d  final %2d  done %b  busy %b  cmp_en %b  searches %0d  monotonic %b  enabled unready %b",
                  pass ? "pass" : "FAIL", name, ERROR, 1e3 * chip.model.COMPARATOR_OFFSET, 1e3 * margin(),
-                 expected, trim, done, busy, cmp_en, searches, monotonic());
+                 expected, trim, done, busy, cmp_en, searches, monotonic(), enabled_unready);
     endtask
 
 endmodule
