@@ -26,10 +26,25 @@ STEP_STOP = 260e-6
 MODEL_STEP_NS = 1.0
 CHECKED_CODES = (0, 16, 31)
 
+VREF = 1.2
+VOUT_NOMINAL = 1.8
+SUPPLY_RAMP = 10e-6
+POWER_STOP = 600e-6
+POWER_SAMPLE = 50e-9
+OK_SUPPLY = 2.5
+SHORT_RESISTANCE = 0.05
+SHORT_START = 5e-6
+SHORT_EDGE = 100e-9
+SHORT_STOP = 45e-6
+SHORT_HELD = 10e-6
+LIMIT_SUPPLIES = (3.0, 5.5)
+LIMIT_VOUT = 0.9 * VOUT_NOMINAL
+
 LEVELS = ("isagate_regulator.sp", "isagate_top.sp")
 
 VEA = "xreg.vea"
 GATE = "xreg.gate"
+SS = "xreg.ss"
 
 # ngspice's last resorts, which give a state that need not be a DC solution
 FALLBACK = re.compile(r"transient op started|could not be simulated|dc solution failed", re.IGNORECASE)
@@ -112,7 +127,7 @@ def code_bit(bit, level):
     return f"{level} * (floor(v(code)/{weight}) - 2*floor(v(code)/{2 * weight}))"
 
 
-def fixture(root, header, netlist, vcore, code):
+def fixture(root, header, netlist, vcore, code, supply="{vdd}", target=1.2024):
     """Supplies, trim drivers and reference around a regulator deck.
 
     The trim bits follow the control voltage on node code, which a DC sweep
@@ -130,14 +145,30 @@ def fixture(root, header, netlist, vcore, code):
 .include {netlist}
 {levels}
 
-VIN     vin      0 {{vdd}}
+VIN     vin      0 {supply}
 VCORE   vcore    0 {vcore}
 {drivers}
 VREF    vref_s   0 1.2
-VTGT    vtgt_s   0 1.2024
+VTGT    vtgt_s   0 {target}
 RREF    vref_s   vref    10k
 RTGT    vtgt_s   vtgt    10k
 """
+
+
+def supply_label(supply):
+    """3.0 V as 3v0, for names."""
+    return f"{supply:.1f}".replace(".", "v")
+
+
+def block_names():
+    """Names that the blocks deck prints, each once."""
+    names = [f"{label}_{name}" for label in ("light", "heavy")
+             for name in ("vout", "fb", "vea", "gate", "vin", "supply")]
+    names += [f"code_{code:02d}_vout" for code in CHECKED_CODES]
+    names += ["ss_rest", "ss_capacitance"]
+    names += [f"limit_{label}_{supply_label(supply)}" for supply in LIMIT_SUPPLIES
+              for label in ("regulation", "short")]
+    return names
 
 
 def blocks_deck(root, header, netlist, vdd, vcore):
@@ -178,6 +209,16 @@ VAC    fbac  0      dc 0 ac 0
 IINJ   0     {VEA}  dc 0 ac 0
 VHOLD  veahold 0      dc {vdd - 1.9}
 RHOLD  veahold {VEA}  1e13
+
+* ss held at DC through LSS, which leaves it free in AC, and a test current
+VSSH   sshold 0       dc {VREF / 2}
+LSS    sshold ssmid   1e9
+RSSH   ssmid  {SS}    1e13
+ISSAC  0      {SS}    dc 0 ac 0
+
+* VOUT held through the 50 mOhm of a short
+VFORCE force  0       dc 0
+RFORCE force  vout    1e13
 
 .include {root / 'benches' / 'sweep_hold.sp'}
 
@@ -227,6 +268,33 @@ RHOLD  veahold {VEA}  1e13
         ctl("op")
         ctl("let value = v(vout)")
         ctl(f"echo code_{code:02d}_vout = $&value")
+    ctl(f"alter VCODE dc = {NOMINAL_CODE + 0.5}")
+
+    # soft-start at no load: where ss rests, its current and READY with ss
+    # held from VIN down, and its capacitance held halfway up the ramp
+    ctl("alter ILOAD dc = 0")
+    ctl("op")
+    ctl(f"let value = v({SS})")
+    ctl("echo ss_rest = $&value")
+    ctl("alter RSSH = 1")
+    ctl(f"dc VSSH {vdd} 0 -0.02")
+    ctl("wrdata softstart.txt i(VSSH) v(ready) v(vout)")
+    ctl("alter ISSAC ac = 1")
+    ctl("ac lin 1 10k 10k")
+    ctl(f"let value = imag(1/v({SS}))/(2*pi*1e4)")
+    ctl("echo ss_capacitance = $&value")
+    ctl("alter ISSAC ac = 0")
+    ctl("alter RSSH = 1e13")
+
+    # pass current with VOUT held 10% low and shorted, at both ends of the supply
+    ctl(f"alter RFORCE = {SHORT_RESISTANCE}")
+    for supply in LIMIT_SUPPLIES:
+        ctl(f"alter VIN dc = {supply}")
+        for label, level in (("regulation", LIMIT_VOUT), ("short", 0)):
+            ctl(f"alter VFORCE dc = {level}")
+            ctl("op")
+            ctl("let value = i(VFORCE)")
+            ctl(f"echo limit_{label}_{supply_label(supply)} = $&value")
 
     add(".control")
     add("\n".join(control))
@@ -238,7 +306,8 @@ RHOLD  veahold {VEA}  1e13
 def devices_deck(root, header, netlist, vdd):
     """The pass device alone, swept in Vsg and Vsd, and the ladder alone at
     1.8 V through every code. Its switch gates are driven at VIN, as the level
-    shifters do."""
+    shifters do. The sense slice's drain is held apart, so VSD reads the main
+    device alone."""
     switches = []
     for bit in range(5):
         switches.append(f"BS{bit}  s{bit}  0 V = {code_bit(bit, vdd)}")
@@ -249,9 +318,10 @@ def devices_deck(root, header, netlist, vdd):
 .include {netlist}
 
 VIN    vin   0 {{vdd}}
-XPT    vin 0 gate 0 drain isagate_pass
+XPT    vin 0 gate 0 drain slice isagate_pass
 VSG    vin   gate  1.0
 VSD    vin   drain {vdd - 1.8}
+VSLICE vin   slice {vdd - 1.8}
 
 VCODE  code  0 {NOMINAL_CODE + 0.5}
 {switches}
@@ -513,8 +583,11 @@ XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp
 CCMPOUT cmp_out 0 5f
 CREADY  ready   0 5f
 
+* At ss_cold the operating point is found only when ss and ok start at VIN,
+* where the soft-start and the bias leave them.
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
 .nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.xreg.vea)={{vdd-1.9}}
+.nodeset v(xdut.xreg.ss)={{vdd}} v(xdut.xreg.ok)={{vdd}}
 
 .control
 optran 1 1 1 0 1u 0
@@ -526,6 +599,74 @@ meas tran vout_end find v(vout) at={STEP_STOP - 0.1e-6}
 let step_undershoot_mv = (vout_before - vout_low)*1e3
 echo step_before = $&vout_before
 echo step_undershoot_mv = $&step_undershoot_mv
+.endc
+.end
+"""
+
+
+def power_deck(root, header, netlist, vcore):
+    """The whole macro from 0 V after a supply ramp, no load, until READY.
+
+    The tester target is off. At 1.2 V it leaks through the unpowered
+    comparator's input switches into the sense tap and holds VOUT near 0.34 V
+    before VIN rises, which a chip without a tester does not see.
+    """
+    return f"""* model comparison: transistor power-up
+{fixture(root, header, netlist, vcore, NOMINAL_CODE, supply=f"PWL(0 0 {SUPPLY_RAMP} {{vdd}})", target=0)}
+VEN     cmp_en_s  0 0
+VCLK    cmp_clk_s 0 0
+REN     cmp_en_s  cmp_en  1k
+RCLK    cmp_clk_s cmp_clk 1k
+COUT    vout vesr {COUT}
+RESR    vesr 0 {ESR}
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
+CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
+
+.control
+set wr_singlescale
+save vin vout ready xdut.xreg.ok xdut.xreg.ss
+stop when v(ready) > {vcore / 2}
+tran 50n {POWER_STOP}
+wrdata power.txt v(vin) v(vout) v(xdut.xreg.ok) v(xdut.xreg.ss) v(ready)
+.endc
+.end
+"""
+
+
+def short_deck(root, header, netlist, vcore):
+    """The whole macro in regulation at no load, then VOUT shorted and held.
+
+    The short's conductance rises over SHORT_EDGE, so the solver meets no
+    step, and VSENSE reads its current.
+    """
+    return f"""* model comparison: transistor short circuit
+{fixture(root, header, netlist, vcore, NOMINAL_CODE)}
+VEN     cmp_en_s  0 0
+VCLK    cmp_clk_s 0 0
+REN     cmp_en_s  cmp_en  1k
+RCLK    cmp_clk_s cmp_clk 1k
+COUT    vout vesr {COUT}
+RESR    vesr 0 {ESR}
+VSHORT  shorting  0 PWL(0 0 {SHORT_START} 0 {SHORT_START + SHORT_EDGE} 1)
+VSENSE  vout      vshort 0
+BSHORT  vshort    0 I = v(vshort)*v(shorting)/{SHORT_RESISTANCE}
+XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
+CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
+
+* At ss_cold the operating point is found only when ss and ok start at VIN,
+* where the soft-start and the bias leave them.
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
+.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.xreg.vea)={{vdd-1.9}}
+.nodeset v(xdut.xreg.ss)={{vdd}} v(xdut.xreg.ok)={{vdd}}
+
+.control
+optran 1 1 1 0 1u 0
+set wr_singlescale
+save vout i(VSENSE)
+tran 10n {SHORT_STOP}
+wrdata short.txt v(vout) i(VSENSE)
 .endc
 .end
 """
@@ -598,6 +739,94 @@ endmodule
 """
 
 
+def modes_bench(parameters, vdd):
+    """Icarus testbench of the model's power-up and short, as the two decks."""
+    overrides = ",\n".join(
+        f'        .{name}({value})' if isinstance(value, str) else f"        .{name}({value:.9g})"
+        for name, value in parameters.items())
+    ramp = round(SUPPLY_RAMP * 1e9)
+    power_stop = round(POWER_STOP * 1e9)
+    sample = round(POWER_SAMPLE * 1e9)
+    short_start = round(SHORT_START * 1e9)
+    short_edge = round(SHORT_EDGE * 1e9)
+    short_stop = round(SHORT_STOP * 1e9)
+    return f"""`timescale 1ns / 1ps
+// Generated by benches/model.py with the parameters extracted at one corner.
+module model_modes;
+    real        vref    = 1.2;
+    real        vtgt    = 1.2024;
+    logic [4:0] trim    = {NOMINAL_CODE};
+    logic       cmp_en  = 1'b0;
+    logic       cmp_clk = 1'b0;
+
+    // power-up from 0 V, no load
+    real  up_vin = 0.0, up_iload = 0.0, up_vout, up_iq;
+    logic up_cmp, up_ready;
+
+    isagate_model #(
+{overrides}
+    ) up (.vin(up_vin), .iload(up_iload), .vout(up_vout), .vref(vref), .trim(trim), .cmp_en(cmp_en),
+          .cmp_clk(cmp_clk), .vtgt(vtgt), .cmp_out(up_cmp), .iq(up_iq), .ready(up_ready));
+
+    // short from regulation at no load
+    real  held_vin = {vdd}, held_iload = 0.0, held_vout, held_iq;
+    logic held_cmp, held_ready;
+
+    isagate_model #(
+{overrides}
+    ) held (.vin(held_vin), .iload(held_iload), .vout(held_vout), .vref(vref), .trim(trim), .cmp_en(cmp_en),
+            .cmp_clk(cmp_clk), .vtgt(vtgt), .cmp_out(held_cmp), .iq(held_iq), .ready(held_ready));
+
+    initial begin
+        repeat ({ramp}) #1 up_vin = up_vin + {vdd / ramp:.9g};
+        up_vin = {vdd};
+    end
+
+    integer power_file;
+    bit     power_done = 1'b0;
+    initial begin
+        power_file = $fopen("model_power.txt", "w");
+        while (up_ready !== 1'b1 && $realtime < {power_stop}) begin
+            $fwrite(power_file, "%.9e %.9f %.9f %0d %.9f %0d\\n", $realtime * 1e-9, up_vin, up_vout,
+                    up.ok, up.ss, up_ready);
+            #{sample};
+        end
+        $fwrite(power_file, "%.9e %.9f %.9f %0d %.9f %0d\\n", $realtime * 1e-9, up_vin, up_vout,
+                up.ok, up.ss, up_ready);
+        $fclose(power_file);
+        power_done = 1'b1;
+    end
+
+    // The short and the ESR divide at vout, so the short's current is taken
+    // from the capacitor's voltage, which keeps the explicit step stable.
+    real    conductance = 0.0;
+    integer short_file;
+    bit     short_done = 1'b0;
+    initial begin
+        short_file = $fopen("model_short.txt", "w");
+        repeat ({short_stop}) begin
+            #1;
+            if ($realtime >= {short_start}) begin
+                conductance = ($realtime - {short_start}) / {short_edge};
+                if (conductance > 1.0) conductance = 1.0;
+                conductance = conductance / {SHORT_RESISTANCE};
+            end
+            held_iload = conductance * (held.vcap + {ESR} * held.pass_current) / (1.0 + {ESR} * conductance);
+            if (int'($realtime) % 20 == 0)
+                $fwrite(short_file, "%.9e %.9f %.9f\\n", $realtime * 1e-9, held_vout, held_iload);
+        end
+        $fclose(short_file);
+        short_done = 1'b1;
+    end
+
+    initial begin
+        wait (power_done && short_done);
+        $finish;
+    end
+endmodule
+"""
+
+
 MODEL_LINE = re.compile(r"^model_code\s+(\d+)\s+vout\s*=\s*(\S+)\s*$")
 
 
@@ -635,7 +864,116 @@ def ladder_taps(table):
     return ratio, float(sense[NOMINAL_CODE] / top[NOMINAL_CODE]), float(-top[NOMINAL_CODE] / current[NOMINAL_CODE])
 
 
-def extract(workdir, values, vdd):
+def rising_crossing(x, y, level, after=None):
+    """First x at which y rises through level, interpolated, searched from
+    the first x at or beyond after. y must start below level there."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size:
+        raise ExtractError("crossing: too few or unequal points")
+    if np.any(np.diff(x) <= 0):
+        raise ExtractError("crossing: the scale does not rise")
+    first = 0 if after is None else int(np.searchsorted(x, after))
+    if first >= x.size:
+        raise ExtractError(f"crossing: nothing beyond {after:g}")
+    above = np.nonzero(y[first:] >= level)[0]
+    if not above.size:
+        raise ExtractError(f"crossing: never reaches {level:g}")
+    index = first + int(above[0])
+    if index == first:
+        raise ExtractError(f"crossing: already at {level:g} where the search starts")
+    x0, x1, y0, y1 = x[index - 1], x[index], y[index - 1], y[index]
+    return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def power_up(time, vin, vout, ok, ready):
+    """Rise time of VOUT from 10 to 90% of 1.8 V, the delay of ok after VIN
+    passes OK_SUPPLY, and the time of READY. ok and ready are given as
+    fractions of their high levels."""
+    supply_time = rising_crossing(time, vin, OK_SUPPLY)
+    low = rising_crossing(time, vout, 0.1 * VOUT_NOMINAL)
+    high = rising_crossing(time, vout, 0.9 * VOUT_NOMINAL)
+    return {
+        "rise": high - low,
+        "ok_delay": rising_crossing(time, ok, 0.5, after=supply_time) - supply_time,
+        "ready": rising_crossing(time, ready, 0.5),
+    }
+
+
+def held_mean(time, value, start, stop):
+    """Mean of value from start to stop, by the trapezoid rule on its own samples."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ExtractError("held current: the time scale does not rise")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise ExtractError(f"held current: the run does not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 10:
+        raise ExtractError("held current: fewer than 10 samples in the window")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def error_pct(model_value, transistor_value, what):
+    if not transistor_value > 0:
+        raise ExtractError(f"{what}: the transistors give {transistor_value:g}")
+    return abs(model_value - transistor_value) / transistor_value * 100
+
+
+def softstart(table, fb_ratio, vcore):
+    """Soft-start current on the ramp and the ss level at which READY rises,
+    from ss held in a DC sweep with columns ss, current into the source,
+    READY and VOUT.
+
+    The current is the one that charges ss over the span of VOUT's 10 to 90%
+    in the same time as the swept current does, a harmonic mean.
+    """
+    order = np.argsort(table[:, 0])
+    ss, current, ready, vout = (table[order, column] for column in range(4))
+    if np.any(np.diff(ss) <= 0):
+        raise ExtractError("soft-start sweep: ss repeats")
+    low, high = 0.1 * VOUT_NOMINAL * fb_ratio, 0.9 * VOUT_NOMINAL * fb_ratio
+    if ss[0] > low or ss[-1] < high:
+        raise ExtractError("soft-start sweep: the ramp is not covered")
+    span = (ss > low) & (ss < high)
+    if np.count_nonzero(span) < 10:
+        raise ExtractError("soft-start sweep: fewer than 10 points on the ramp")
+    grid = np.concatenate([[low], ss[span], [high]])
+    charge = np.interp(grid, ss, current)
+    if np.any(charge <= 0):
+        raise ExtractError("soft-start sweep: ss is not charged on the ramp")
+    charge_time = float(np.sum(0.5 * (1 / charge[1:] + 1 / charge[:-1]) * np.diff(grid)))
+    follow = np.abs(vout[span] * fb_ratio - ss[span])
+    return {
+        "current": (high - low) / charge_time,
+        "ready_level": rising_crossing(ss, ready / vcore, 0.5),
+        "follow_error": float(np.max(follow)),
+    }
+
+
+def limit_points(values):
+    """The model's current limit from the pass current with VOUT held 10% low
+    and shorted, at both ends of the supply."""
+    limits = {}
+    for supply in LIMIT_SUPPLIES:
+        for label in ("regulation", "short"):
+            current = values[f"limit_{label}_{supply_label(supply)}"]
+            if current <= 0:
+                raise ExtractError(f"no pass current with VOUT held, {label} at {supply} V")
+            limits[label, supply] = current
+    low, high = LIMIT_SUPPLIES
+    return {
+        "LIMIT_SUPPLY_LOW": low,
+        "LIMIT_SUPPLY_HIGH": high,
+        "LIMIT_VOUT": LIMIT_VOUT,
+        "LIMIT_REGULATION_LOW": limits["regulation", low],
+        "LIMIT_REGULATION_HIGH": limits["regulation", high],
+        "LIMIT_SHORT_LOW": limits["short", low],
+        "LIMIT_SHORT_HIGH": limits["short", high],
+    }
+
+
+def extract(workdir, values, vdd, vcore):
     """Model parameters from the block runs in workdir and the printed values."""
     workdir = Path(workdir)
     parameters = {}
@@ -735,6 +1073,22 @@ def extract(workdir, values, vdd):
     })
     notes["ea_rest_spread"] = abs(rests[0] - rests[1])
     notes["follower_shift_spread"] = abs(shifts[0] - shifts[1])
+
+    # soft-start and READY
+    ramp = softstart(read_table(workdir / "softstart.txt", 4), ratios[NOMINAL_CODE], vcore)
+    if values["ss_capacitance"] <= 0:
+        raise ExtractError("ss capacitance is not positive")
+    if values["ss_rest"] > vdd + 0.01:
+        raise ExtractError(f"ss rests at {values['ss_rest']:g} V, above VIN")
+    parameters.update({
+        "SOFTSTART_CURRENT": ramp["current"],
+        "SOFTSTART_CAPACITANCE": values["ss_capacitance"],
+        "SOFTSTART_HEADROOM": max(vdd - values["ss_rest"], 0.0),
+        "READY_LEVEL": ramp["ready_level"],
+    })
+    notes["ss_follow_error"] = ramp["follow_error"]
+
+    parameters.update(limit_points(values))
     return parameters, ratios, notes
 
 
@@ -754,23 +1108,41 @@ def run_ngspice(workdir, name, text):
     return output
 
 
-def run_model(root, workdir, parameters, ratios, vdd):
+def run_icarus(root, workdir, name, text):
     workdir = Path(workdir)
-    taps = workdir / "ladder_taps.txt"
-    taps.write_text("".join(f"{code} {ratio:.9f}\n" for code, ratio in enumerate(ratios)))
-    parameters = dict(parameters, LADDER_TAPS_FILE=f'"{taps}"', STEP_NS=MODEL_STEP_NS)
-    (workdir / "model_step.sv").write_text(model_bench(parameters, vdd))
+    (workdir / f"{name}.sv").write_text(text)
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", "model_step.vvp", str(Path(root) / "model" / "isagate_model.sv"),
-         "model_step.sv"], cwd=workdir, capture_output=True, text=True)
+        ["iverilog", "-g2012", "-o", f"{name}.vvp", str(Path(root) / "model" / "isagate_model.sv"),
+         f"{name}.sv"], cwd=workdir, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ExtractError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
-    result = subprocess.run(["vvp", "-n", "model_step.vvp"], cwd=workdir, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", f"{name}.vvp"], cwd=workdir, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (workdir / "model_step.log").write_text(output)
+    (workdir / f"{name}.log").write_text(output)
     if result.returncode != 0 or re.search(r"fatal|error", output, re.IGNORECASE):
-        raise ExtractError("the model run failed, see model_step.log")
-    return parse_model(output)
+        raise ExtractError(f"the model run failed, see {name}.log")
+    return output
+
+
+def model_parameters(workdir, parameters, ratios):
+    taps = Path(workdir) / "ladder_taps.txt"
+    taps.write_text("".join(f"{code} {ratio:.9f}\n" for code, ratio in enumerate(ratios)))
+    return dict(parameters, LADDER_TAPS_FILE=f'"{taps}"', STEP_NS=MODEL_STEP_NS)
+
+
+def run_model(root, workdir, parameters, ratios, vdd):
+    parameters = model_parameters(workdir, parameters, ratios)
+    return parse_model(run_icarus(root, workdir, "model_step", model_bench(parameters, vdd)))
+
+
+def run_modes(root, workdir, parameters, ratios, vdd):
+    """The model's power-up and short, as (time, vin, vout, ok, ready) and
+    (time, current) arrays."""
+    parameters = model_parameters(workdir, parameters, ratios)
+    run_icarus(root, workdir, "model_modes", modes_bench(parameters, vdd))
+    power = read_table(Path(workdir) / "model_power.txt", 6)
+    held = read_table(Path(workdir) / "model_short.txt", 3)
+    return (power[:, 0], power[:, 1], power[:, 2], power[:, 3], power[:, 5]), (held[:, 0], held[:, 2])
 
 
 def figures(values, model_values, model_codes, step):
@@ -803,6 +1175,19 @@ def figures(values, model_values, model_codes, step):
     return result
 
 
+def mode_figures(transistor_power, model_power, transistor_short, model_short):
+    """Rise time and held short-circuit current of the model beside the transistors'."""
+    result = {}
+    for label, (time, current) in (("transistor", transistor_short), ("model", model_short)):
+        result[f"{label}_short_ma"] = held_mean(time, current, SHORT_STOP - SHORT_HELD, SHORT_STOP) * 1e3
+    result["short_error_pct"] = error_pct(result["model_short_ma"], result["transistor_short_ma"], "short current")
+    for label, up in (("transistor", transistor_power), ("model", model_power)):
+        result[f"{label}_rise_us"] = up["rise"] * 1e6
+        result[f"{label}_ready_us"] = up["ready"] * 1e6
+    result["rise_error_pct"] = error_pct(result["model_rise_us"], result["transistor_rise_us"], "rise time")
+    return result
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -821,18 +1206,35 @@ def main():
             stale.unlink()
         run_ngspice(workdir, "devices", devices_deck(root, header, netlist, vdd))
         output = run_ngspice(workdir, "blocks", blocks_deck(root, header, netlist, vdd, vcore))
-        names = [f"{label}_{name}" for label in ("light", "heavy")
-                 for name in ("vout", "fb", "vea", "gate", "vin", "supply")]
-        names += [f"code_{code:02d}_vout" for code in CHECKED_CODES]
-        values = parse_values(output, names)
-        parameters, ratios, notes = extract(workdir, values, vdd)
+        values = parse_values(output, block_names())
+        parameters, ratios, notes = extract(workdir, values, vdd, vcore)
+
+        # ok's delay comes from the power-up, where the bias starts as it does on the chip
+        run_ngspice(workdir, "power", power_deck(root, header, netlist, vcore))
+        time, vin, vout, ok, ss, ready = read_table(workdir / "power.txt", 6).T
+        transistor_power = power_up(time, vin, vout, ok / np.maximum(vin, OK_SUPPLY), ready / vcore)
+        parameters["OK_DELAY"] = transistor_power["ok_delay"]
         with open(workdir / "model_parameters.txt", "w") as record:
             for name, value in list(parameters.items()) + list(notes.items()):
                 record.write(f"{name:<26} {value:.6g}\n")
+
         model_values, model_codes = run_model(root, workdir, parameters, ratios, vdd)
+        power, model_short = run_modes(root, workdir, parameters, ratios, vdd)
+        model_power = power_up(*power)
         output = run_ngspice(workdir, "step", step_deck(root, header, netlist, vcore))
         step = parse_values(output, ("step_before", "step_undershoot_mv"))
+        run_ngspice(workdir, "short", short_deck(root, header, netlist, vcore))
+        held = read_table(workdir / "short.txt", 3)
         result = figures(values, model_values, model_codes, step)
+        result.update(mode_figures(transistor_power, model_power, (held[:, 0], held[:, 2]), model_short))
+        result["ok_delay_us"] = parameters["OK_DELAY"] * 1e6
+        result["softstart_current_na"] = parameters["SOFTSTART_CURRENT"] * 1e9
+        result["softstart_capacitance_pf"] = parameters["SOFTSTART_CAPACITANCE"] * 1e12
+        result["ready_level_v"] = parameters["READY_LEVEL"]
+        for supply in LIMIT_SUPPLIES:
+            for label in ("regulation", "short"):
+                name = f"limit_{label}_{supply_label(supply)}"
+                result[f"{name}_ma"] = values[name] * 1e3
     except ExtractError as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1

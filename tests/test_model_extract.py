@@ -25,10 +25,7 @@ def network_impedance(resistance, capacitance, lead):
 
 
 def block_values():
-    names = [f"{label}_{name}" for label in ("light", "heavy")
-             for name in ("vout", "fb", "vea", "gate", "vin", "supply")]
-    names += [f"code_{code:02d}_vout" for code in model.CHECKED_CODES]
-    return names
+    return model.block_names()
 
 
 # ------------------------------------------------------------------------------
@@ -231,3 +228,187 @@ def test_model_output_garbled_code():
     lines[10] = "model_code 6 vout 1.8"
     with pytest.raises(model.ExtractError, match="garbled"):
         model.parse_model("\n".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# Soft-start, power-up and current limit
+# ------------------------------------------------------------------------------
+def sweep_table(current, ready_level=2.0, vout_gain=1.5):
+    """ss held from 5 V down to 0 V, as the blocks deck sweeps it."""
+    ss = np.arange(5.0, -0.01, -0.02)
+    return np.column_stack([ss, current(ss), np.where(ss >= ready_level, 1.8, 0.0),
+                            np.minimum(ss, 1.2) * vout_gain])
+
+
+def test_crossing_interpolates():
+    time = np.linspace(0, 10e-6, 11)
+    assert model.rising_crossing(time, time * 1e5, 0.35) == pytest.approx(3.5e-6)
+
+
+def test_crossing_searches_after_a_point():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.where((time > 1e-6) & (time < 2e-6), 1.0, 0.0) + np.clip((time - 6e-6) / 1e-6, 0, 1)
+    assert model.rising_crossing(time, value, 0.5, after=4e-6) == pytest.approx(6.5e-6)
+
+
+@pytest.mark.parametrize("value, message", [
+    (np.zeros(11), "never reaches"),
+    (np.ones(11), "already at"),
+])
+def test_crossing_refused(value, message):
+    with pytest.raises(model.ExtractError, match=message):
+        model.rising_crossing(np.linspace(0, 1e-5, 11), value, 0.5)
+
+
+def test_crossing_refuses_a_falling_scale():
+    with pytest.raises(model.ExtractError, match="does not rise"):
+        model.rising_crossing(np.array([0.0, 2.0, 1.0]), np.array([0.0, 0.5, 1.0]), 0.4)
+
+
+def test_power_up_known_answer():
+    # VIN ramps over 10 us to 5 V, ok rises 18 us after VIN passes 2.5 V,
+    # VOUT rises linearly from 30 to 70 us, READY comes at 90 us
+    time = np.arange(0, 100e-6, 20e-9)
+    vin = np.minimum(time / 10e-6, 1.0) * 5.0
+    ok = (time >= 5e-6 + 18e-6).astype(float)
+    vout = np.clip((time - 30e-6) / 40e-6, 0, 1) * 1.8
+    ready = (time >= 90e-6).astype(float)
+    result = model.power_up(time, vin, vout, ok, ready)
+    assert result["rise"] == pytest.approx(0.8 * 40e-6, rel=1e-6)
+    assert result["ok_delay"] == pytest.approx(18e-6, abs=20e-9)
+    assert result["ready"] == pytest.approx(90e-6, abs=20e-9)
+
+
+def test_power_up_without_ready_is_refused():
+    time = np.arange(0, 100e-6, 20e-9)
+    vin = np.minimum(time / 10e-6, 1.0) * 5.0
+    vout = np.clip((time - 30e-6) / 40e-6, 0, 1) * 1.8
+    with pytest.raises(model.ExtractError, match="never reaches"):
+        model.power_up(time, vin, vout, (time > 20e-6).astype(float), np.zeros_like(time))
+
+
+def test_power_up_stopping_short_of_90_percent_is_refused():
+    time = np.arange(0, 100e-6, 20e-9)
+    vin = np.minimum(time / 10e-6, 1.0) * 5.0
+    vout = np.clip((time - 30e-6) / 40e-6, 0, 0.85) * 1.8
+    with pytest.raises(model.ExtractError, match="never reaches 1.62"):
+        model.power_up(time, vin, vout, (time > 20e-6).astype(float), (time > 90e-6).astype(float))
+
+
+def test_held_mean_on_uneven_samples():
+    # a current that falls linearly from 200 to 100 mA over the window
+    time = np.concatenate([np.linspace(0, 35e-6, 7), np.geomspace(35.1e-6, 45e-6, 40)])
+    current = np.interp(time, [35e-6, 45e-6], [0.2, 0.1])
+    assert model.held_mean(time, current, 35e-6, 45e-6) == pytest.approx(0.15, rel=1e-9)
+
+
+def test_held_current_of_a_limit_that_settles():
+    # a hand-made short with a limit inside the plan's window: a peak, then 150 mA
+    held = model.read_table(CASES / "model_short_limited.txt", 3)
+    current = model.held_mean(held[:, 0], held[:, 2], model.SHORT_STOP - model.SHORT_HELD, model.SHORT_STOP)
+    assert current == pytest.approx(0.150, rel=1e-3)
+    assert np.max(held[:, 2]) > 1.0
+
+
+def test_held_current_of_a_run_that_ended_early():
+    held = model.read_table(CASES / "model_short_ended_early.txt", 3)
+    with pytest.raises(model.ExtractError, match="does not cover"):
+        model.held_mean(held[:, 0], held[:, 2], model.SHORT_STOP - model.SHORT_HELD, model.SHORT_STOP)
+
+
+@pytest.mark.parametrize("model_value, transistor_value", [(110.0, 100.0), (90.0, 100.0)])
+def test_error_either_side(model_value, transistor_value):
+    assert model.error_pct(model_value, transistor_value, "x") == pytest.approx(10.0)
+
+
+def test_error_against_nothing_is_refused():
+    with pytest.raises(model.ExtractError, match="the transistors give 0"):
+        model.error_pct(1.0, 0.0, "short current")
+
+
+@pytest.mark.parametrize("model_rise, model_short, rise_error, short_error", [
+    (33e-6, 0.180, 10.0, 20.0),
+    (27e-6, 0.120, 10.0, 20.0),
+])
+def test_mode_figures_either_side(model_rise, model_short, rise_error, short_error):
+    time = np.linspace(0, model.SHORT_STOP, 4501)
+    transistor_power = {"rise": 30e-6, "ok_delay": 18e-6, "ready": 90e-6}
+    model_power = {"rise": model_rise, "ok_delay": 18e-6, "ready": 95e-6}
+    result = model.mode_figures(transistor_power, model_power,
+                                (time, np.full_like(time, 0.150)), (time, np.full_like(time, model_short)))
+    assert result["rise_error_pct"] == pytest.approx(rise_error)
+    assert result["short_error_pct"] == pytest.approx(short_error)
+    assert result["transistor_short_ma"] == pytest.approx(150.0)
+
+
+def test_softstart_constant_current():
+    result = model.softstart(sweep_table(lambda ss: np.full_like(ss, 100e-9)), 2 / 3, 1.8)
+    assert result["current"] == pytest.approx(100e-9, rel=1e-9)
+    assert result["ready_level"] == pytest.approx(1.99, abs=0.011)
+    assert result["follow_error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_softstart_current_is_the_harmonic_mean():
+    # current falling linearly as ss rises: the charge time is the integral of 1/I
+    def current(ss):
+        return 200e-9 - 100e-9 * ss
+
+    result = model.softstart(sweep_table(current), 2 / 3, 1.8)
+    low, high = 0.12, 1.08
+    expected = (high - low) / (np.log(current(low) / current(high)) / 100e-9)
+    assert result["current"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_softstart_with_ready_already_high_is_refused():
+    with pytest.raises(model.ExtractError, match="already at"):
+        model.softstart(sweep_table(lambda ss: np.full_like(ss, 100e-9), ready_level=-1.0), 2 / 3, 1.8)
+
+
+def test_softstart_without_charge_is_refused():
+    with pytest.raises(model.ExtractError, match="not charged"):
+        model.softstart(sweep_table(lambda ss: np.full_like(ss, -1e-12)), 2 / 3, 1.8)
+
+
+def test_softstart_sweep_of_the_first_cut():
+    table = model.read_table(CASES / "model_softstart_tt.txt", 4)
+    result = model.softstart(table, 2 / 3, 1.8)
+    assert 100e-9 < result["current"] < 250e-9
+    assert 1.2 < result["ready_level"] < 5.0
+
+
+def test_softstart_sweep_garbled():
+    with pytest.raises(model.ExtractError, match="not a number"):
+        model.read_table(CASES / "model_softstart_garbled.txt", 4)
+
+
+def test_limit_points_of_a_working_limit():
+    values = model.parse_values((CASES / "model_blocks_limited.log").read_text(), block_values())
+    limit = model.limit_points(values)
+    assert limit["LIMIT_REGULATION_LOW"] == pytest.approx(0.0712)
+    assert limit["LIMIT_REGULATION_HIGH"] == pytest.approx(0.0851)
+    assert limit["LIMIT_SHORT_LOW"] == pytest.approx(0.0964)
+    assert limit["LIMIT_SHORT_HIGH"] == pytest.approx(0.1482)
+    assert limit["LIMIT_VOUT"] == pytest.approx(1.62)
+
+
+def test_limit_with_no_short_current_is_refused():
+    values = model.parse_values((CASES / "model_blocks_no_current.log").read_text(), block_values())
+    with pytest.raises(model.ExtractError, match="short at 5.5 V"):
+        model.limit_points(values)
+
+
+def test_model_clips_a_short_at_its_limit(tmp_path):
+    # The limit points of the hand-edited block log, at 5.0 V four fifths of
+    # the way up from 3.0 V. The short holds VOUT at I*50 mOhm, where the limit
+    # has moved that share of the way from its short point to its regulation
+    # point at 1.62 V.
+    values = model.parse_values((CASES / "model_blocks_limited.log").read_text(), block_values())
+    parameters = model.limit_points(values)
+    ratios = [(2 / 3) / (1 + 0.004 * (code - 16)) for code in range(model.CODES)]
+    power, held = model.run_modes(ROOT, tmp_path, parameters, ratios, 5.0)
+    current = model.held_mean(*held, model.SHORT_STOP - model.SHORT_HELD, model.SHORT_STOP)
+    into_short = 0.0964 + 0.8 * (0.1482 - 0.0964)
+    regulation = 0.0712 + 0.8 * (0.0851 - 0.0712)
+    expected = into_short / (1 - 0.05 / 1.62 * (regulation - into_short))
+    assert current == pytest.approx(expected, rel=1e-4)
+    assert model.power_up(*power)["rise"] > 0
