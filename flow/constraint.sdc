@@ -18,10 +18,10 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 # ------------------------------------------------------------------------------
 set io_delay [expr {$clock_period * $io_fraction}]
 
-set_input_delay  $io_delay -clock clk [get_ports {rst_n start cmp}]
+set_input_delay  $io_delay -clock clk [get_ports {rst_n start ready cmp}]
 set_output_delay $io_delay -clock clk [get_ports {trim[*] cmp_en busy done}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n start cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n start ready cmp}]
 set_load 0.02 [all_outputs]
 
 # ------------------------------------------------------------------------------
