@@ -18,8 +18,13 @@ VIN    vin  0 PWL(0 0 {tramp} {vdd})
 COUT   vout vesr {cout}
 RESR   vesr 0 {esr}
 
+* While VIN is at 0 V the tester's VTGT leaks into the sense tap through the
+* comparator's input junctions, and the operating point leaves the output near
+* 0.34 V. The capacitor starts empty instead, as at a real power-up.
+.ic v(vout)=0
+
 .control
-save vin vout xdut.xreg.xbias.ns xdut.xreg.gate
+save vin vout i(VIN) xdut.xreg.xbias.ns xdut.xreg.gate xdut.xreg.ok xdut.xreg.ss
 let tail_start = tstop - 20u
 tran 20n $&tstop
 
@@ -44,6 +49,22 @@ if vout_end_error_pct < 1
 else
   echo VOUT ends outside 1.8 V +/- 1%, no settling time
 end
+
+* soft-start ramp, rise time and overshoot
+meas tran ok_rise when v(xdut.xreg.ok)=1.5 rise=1
+meas tran ss_at_ref when v(xdut.xreg.ss)=1.2 rise=1
+let ss_ramp_us = (ss_at_ref - ok_rise)*1e6
+let vout_share = v(vout)/vout_final
+meas tran vout_t10 when vout_share=0.1 rise=1
+meas tran vout_t90 when vout_share=0.9 rise=1
+let rise_us = (vout_t90 - vout_t10)*1e6
+let overshoot_mv = (vout_peak_v - vout_final)*1e3
+print ss_ramp_us rise_us overshoot_mv
+
+* supply current peak
+meas tran iin_min min i(VIN)
+let iin_peak_ma = -iin_min*1e3
+print iin_peak_ma
 
 * waveforms for the datasheet plot
 wrdata powerup.txt v(vin) v(vout) v(xdut.xreg.gate)
