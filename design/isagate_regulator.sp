@@ -11,7 +11,7 @@
 XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias          isagate_bias
 XCORE  vin gnd ref ss fb vea gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isagate_core
 XPASS  vin gnd gate dis vout isense                                    isagate_pass
-XSS    vin vcore gnd ok ref pbias ss ready                             isagate_softstart
+XSS    vin vcore gnd ok pbias ss ready                                 isagate_softstart
 XLIM   vin gnd isense vea pbias                                        isagate_limit
 XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b          isagate_ladder
 
