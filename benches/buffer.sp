@@ -29,7 +29,7 @@ XLS1   vin vcore 0 0     s1  s1b  isagate_level_shifter
 XLS0   vin vcore 0 0     s0  s0b  isagate_level_shifter
 VREF   vref_s 0 1.2
 RREF   vref_s vref 10k
-XREG   vin 0 out vref vcore ready tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
+XREG   vin 0 out vref vcore ready tap fb vea vea sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 LDC    tap   fb    1e9
 CAC    fb    0     1
@@ -65,7 +65,7 @@ ITV    0     xreg.xcore.xbuf_v1 dc 0 ac 0
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
 op
-let vea_v    = v(xreg.vea)
+let vea_v    = v(vea)
 let gate_v   = v(xreg.gate)
 let v1_v     = v(xreg.xcore.xbuf_v1)
 let iload_ma = v(out)/36*1e3
@@ -74,7 +74,7 @@ print vea_v gate_v v1_v iload_ma
 * closed-loop sweep
 alter VREF ac = 1
 ac dec 40 1k 1g
-let gain = vm(xreg.gate)/vm(xreg.vea)
+let gain = vm(xreg.gate)/vm(vea)
 let gain0 = gain[0]
 meas ac buffer_bw_hz when gain=$&gain0*0.7071 fall=1
 meas ac peak_gain max gain
@@ -103,10 +103,10 @@ ac lin 1 10k 10k
 let w1   = 2*pi*1e6
 let vga  = ac2.v(xreg.gate)
 let v1a  = ac2.v(xreg.xcore.xbuf_v1)
-let via  = ac2.v(xreg.vea)
+let via  = ac2.v(vea)
 let vgb  = ac3.v(xreg.gate)
 let v1b  = ac3.v(xreg.xcore.xbuf_v1)
-let vib  = ac3.v(xreg.vea)
+let vib  = ac3.v(vea)
 let det  = vga*v1b - vgb*v1a
 let yg   = (v1b - v1a)/det
 let wsum = (vga - vgb)/det
@@ -121,18 +121,18 @@ let gm2c = wsum - y1
 let w2    = 2*pi*1e8
 let vga2  = ac4.v(xreg.gate)
 let v1a2  = ac4.v(xreg.xcore.xbuf_v1)
-let via2  = ac4.v(xreg.vea)
+let via2  = ac4.v(vea)
 let vgb2  = ac5.v(xreg.gate)
 let v1b2  = ac5.v(xreg.xcore.xbuf_v1)
-let vib2  = ac5.v(xreg.vea)
+let vib2  = ac5.v(vea)
 let da2   = vga2 - via2
 let db2   = vgb2 - vib2
 let det22 = db2*v1a2 - da2*v1b2
 let y1hf  = -da2/det22
 
 * same at 10 kHz, where the real part of Y1 is the drain conductance at V1
-let da3   = ac6.v(xreg.gate) - ac6.v(xreg.vea)
-let db3   = ac7.v(xreg.gate) - ac7.v(xreg.vea)
+let da3   = ac6.v(xreg.gate) - ac6.v(vea)
+let db3   = ac7.v(xreg.gate) - ac7.v(vea)
 let det23 = db3*ac6.v(xreg.xcore.xbuf_v1) - da3*ac7.v(xreg.xcore.xbuf_v1)
 let g1    = real(-da3/det23)
 

@@ -50,4 +50,4 @@ CREADY  ready   0 5f
 * The operating point can settle with the pass device off and the output
 * floating near its target, so start the solver from the regulated state.
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.xreg.vea)={vdd-1.9}
+.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.vea)={vdd-1.9}

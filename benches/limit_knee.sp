@@ -16,14 +16,14 @@ COUT   vout  0 1u
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
-save vout gload xdut.xreg.vea xdut.xreg.gate
+save vout gload xdut.vea xdut.xreg.gate
 
 * from a near short down to no load
 dc VGLOAD 0.5 0 -0.5m
 let iload = v(vout)*v(gload)
 meas dc g_knee when v(vout)=1.62 cross=last
 meas dc vout_0ma find v(vout) at=0
-meas dc vea_knee find xdut.xreg.vea at=g_knee
+meas dc vea_knee find xdut.vea at=g_knee
 meas dc gate_knee find xdut.xreg.gate at=g_knee
 meas dc i_2ohm find iload at=0.5
 let knee_ma = 1.62*g_knee*1000

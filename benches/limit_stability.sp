@@ -2,15 +2,12 @@
 * ==============================================================================
 * limit_stability.sp                 Limit loop gain and phase margin
 * ==============================================================================
-* The regulator is written out here as in isagate_regulator, with the limit's
-* output on its own node lo, so that the limit loop can be broken between lo
-* and vea. Any change to isagate_regulator must be copied here.
-*
 * The limit drives vea from a current source and vea is not a low impedance,
 * so the return ratio comes from a voltage and a current injection
 * (Middlebrook's double injection): T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
 .include $ROOT/design/isagate_core.sp
+.include $ROOT/design/isagate_regulator.sp
 .include $ROOT/benches/sweep_hold.sp
 
 .param cout  = 1u
@@ -43,28 +40,9 @@ XCMP   vin vcore 0 sense vtgt clk clkb en enb ibn_cmp cmp_out isagate_comparator
 CCMPOUT cmp_out 0 5f
 CREADY  ready   0 5f
 
-* regulator
-XBIAS  vin 0 ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias            isagate_bias
-XCORE  vin 0 vref ss fb vea gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis  isagate_core
-XPASS  vin 0 gate dis vout isense                                      isagate_pass
-XSS    vin vcore 0 ok vref pbias ss ready                              isagate_softstart
-XLIM   vin 0 isense lo pbias                                           isagate_limit
-XLAD   vout tap sense 0 s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b            isagate_ladder
-
-* wire loads of isagate_regulator
-CWGATE   gate    0 200f
-CWFB     fb      0 10f
-CWSENSE  sense   0 10f
-CWIBEA   ibn_ea  0 20f
-CWIPEA   ibp_ea  0 20f
-CWIBBUF  ibn_buf 0 20f
-CWIPBUF  ibp_buf 0 20f
-CWOK     ok      0 10f
-CWDIS    dis     0 10f
-CWSS     ss      0 10f
-CWVEA    vea     0 10f
-CWISENSE isense  0 20f
-CWPBIAS  pbias   0 20f
+* regulator with the limit's output on its own node lo
+XREG   vin 0 vout vref vcore ready tap fb lo vea sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
++      isagate_regulator
 
 * loop breaks: limit output to vea, ladder tap to the amplifier input
 VINJ   lo  vea DC 0 AC 0
@@ -73,12 +51,12 @@ VFB    fb  tap DC 0 AC 0
 
 * start the solver near the regulated state
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(gate)={vdd-1.0} v(vea)={vdd-1.9}
+.nodeset v(xreg.gate)={vdd-1.0} v(vea)={vdd-1.9}
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
-save vout gload vea lo gate tap fb i(VINJ)
+save vout gload vea lo xreg.gate tap fb i(VINJ)
 
 * ------------------------------------------------------------------------------
 * Knee, from a near short down to no load

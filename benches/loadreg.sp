@@ -13,13 +13,13 @@ COUT   vout 0 1u
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
-save vin vout xdut.xreg.vea xdut.xreg.gate
+save vin vout xdut.vea xdut.xreg.gate
 * From full load down in small steps, as in the untrimmed testbench
 dc ILOAD 50m 0 -1m
 let vout_0mA     = v(vout)[50]
 let vout_50mA    = v(vout)[0]
-let vea_0mA      = v(xdut.xreg.vea)[50]
-let vea_50mA     = v(xdut.xreg.vea)[0]
+let vea_0mA      = v(xdut.vea)[50]
+let vea_50mA     = v(xdut.vea)[0]
 let gate_0mA     = v(xdut.xreg.gate)[50]
 let gate_50mA    = v(xdut.xreg.gate)[0]
 let headroom_vea = v(vin)[0] - vea_50mA

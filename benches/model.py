@@ -42,7 +42,7 @@ LIMIT_VOUT = 0.9 * VOUT_NOMINAL
 
 LEVELS = ("isagate_regulator.sp", "isagate_top.sp")
 
-VEA = "xreg.vea"
+VEA = "vea"
 GATE = "xreg.gate"
 SS = "xreg.ss"
 
@@ -195,7 +195,7 @@ CREADY  ready   0 5f
 ILOAD  vout 0 {TRIM_LOAD}
 COUT   vout vesr {COUT}
 RESR   vesr 0 {ESR}
-XREG   vin 0 vout vref vcore ready tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
+XREG   vin 0 vout vref vcore ready tap fb vea vea sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 
 * The loop is closed at DC through LDC, and fb is driven through CAC in AC.
@@ -586,7 +586,7 @@ CREADY  ready   0 5f
 * At ss_cold the operating point is found only when ss and ok start at VIN,
 * where the soft-start and the bias leave them.
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.xreg.vea)={{vdd-1.9}}
+.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.vea)={{vdd-1.9}}
 .nodeset v(xdut.xreg.ss)={{vdd}} v(xdut.xreg.ok)={{vdd}}
 
 .control
@@ -658,7 +658,7 @@ CREADY  ready   0 5f
 * At ss_cold the operating point is found only when ss and ok start at VIN,
 * where the soft-start and the bias leave them.
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.xreg.vea)={{vdd-1.9}}
+.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.vea)={{vdd-1.9}}
 .nodeset v(xdut.xreg.ss)={{vdd}} v(xdut.xreg.ok)={{vdd}}
 
 .control

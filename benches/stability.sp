@@ -40,13 +40,13 @@ CCMPOUT cmp_out 0 5f
 CREADY  ready   0 5f
 
 * regulator with the loop broken
-XREG   vin 0 vout vref vcore ready tap fb sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
+XREG   vin 0 vout vref vcore ready tap fb vea vea sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 VINJ   fb tap DC 0 AC 1
 
 * start the solver near the regulated state
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(xreg.gate)={vdd-1.0} v(xreg.vea)={vdd-1.9}
+.nodeset v(xreg.gate)={vdd-1.0} v(vea)={vdd-1.9}
 
 * The bias's ok delay node is pulled up by only 20 nA, so gmin stepping holds
 * it low, with ok and the whole regulator off, until gmin falls below a few
@@ -59,9 +59,9 @@ RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
-save vout tap fb xreg.vea xreg.gate
+save vout tap fb vea xreg.gate
 op
-print v(vout) v(xreg.vea) v(xreg.gate)
+print v(vout) v(vea) v(xreg.gate)
 ac dec 40 1 1G
 
 * loop gain
@@ -81,14 +81,14 @@ let pm_min_deg = min(pm_first, pm_last)
 meas ac loop_dc_db find vdb(loop) at=1
 
 * gate pole, from amplifier output to pass gate
-let gate_gain = mag(v(xreg.gate)/v(xreg.vea))
+let gate_gain = mag(v(xreg.gate)/v(vea))
 meas ac gate_dc find gate_gain at=10
 let gate_3db = gate_dc/sqrt(2)
 meas ac gate_pole when gate_gain=gate_3db fall=1
 let gate_pole_ratio = gate_pole/crossover
 
 * amplifier output pole, above the lead-lag sections
-let ea_gain = mag(v(xreg.vea)/v(fb))
+let ea_gain = mag(v(vea)/v(fb))
 meas ac ea_gain_dc find ea_gain at=1
 meas ac ea_gain_1meg find ea_gain at=1Meg
 meas ac ea_gain_cross find ea_gain at=crossover

@@ -183,7 +183,7 @@ def deck(root, header, netlist, vcore):
                         continue
                     search.append(f"let vout_now = v(vout)[{index}]")
                     search.append(f"let vin_now = v(vin)[{index}]")
-                    search.append(f"let vea_now = v(xdut.xreg.vea)[{index}]")
+                    search.append(f"let vea_now = v(xdut.vea)[{index}]")
                     search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
                     search.append(
                         f"echo check vdd = {vdd} temp = {temp} iload = {load}"
@@ -237,7 +237,7 @@ CREADY  ready   0 5f
 
 * start the solver from the regulated state, as the testbench fixture does
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.xreg.vea)={{vin_dc-1.9}}
+.nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.vea)={{vin_dc-1.9}}
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

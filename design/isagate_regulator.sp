@@ -2,17 +2,18 @@
 * isagate_regulator.sp               Bias, core, pass device and trim ladder
 * ==============================================================================
 * The ladder's selected tap and the amplifier's feedback input are separate
-* ports, so that a stability testbench can break the loop between them. The top
-* level joins them.
+* ports, and so are the current limit's output and the amplifier's output, so
+* that a stability testbench can break either loop. The top level joins each
+* pair.
 
-.subckt isagate_regulator vin gnd vout ref vcore ready tap fb sense ibn_cmp
+.subckt isagate_regulator vin gnd vout ref vcore ready tap fb lim vea sense ibn_cmp
 + s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 
 XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias          isagate_bias
 XCORE  vin gnd ref ss fb vea gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isagate_core
 XPASS  vin gnd gate dis vout isense                                    isagate_pass
 XSS    vin vcore gnd ok pbias ss ready                                 isagate_softstart
-XLIM   vin gnd isense vea pbias                                        isagate_limit
+XLIM   vin gnd isense lim pbias                                        isagate_limit
 XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b          isagate_ladder
 
 * wire loads

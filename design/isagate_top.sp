@@ -15,7 +15,7 @@ XLSEN   VIN VCORE GND CMP_EN  en  enb  isagate_level_shifter
 XLSCLK  VIN VCORE GND CMP_CLK clk clkb isagate_level_shifter
 
 * regulator, loop closed at fb
-XREG  VIN GND VOUT VREF VCORE READY fb fb sense ibn_cmp
+XREG  VIN GND VOUT VREF VCORE READY fb fb vea vea sense ibn_cmp
 +     s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_regulator
 
 * trim comparator
