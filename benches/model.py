@@ -224,6 +224,11 @@ RFORCE force  vout    1e13
 
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
 .nodeset v({GATE})={vdd - 1.0} v({VEA})={vdd - 1.9}
+
+* The bias's ok delay node has a pull-up of only 20 nA, so gmin stepping holds
+* it low, with the regulator off, until late, and the operating point failed at
+* ss_cold. Both ends of this resistor sit at VIN at the operating point.
+RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
 """)
 
     control = []
@@ -899,6 +904,13 @@ def power_up(time, vin, vout, ok, ready):
     }
 
 
+def ready_level(time, ss, ready):
+    """ss at the moment READY rises on the power-up, READY given as a
+    fraction of its high level."""
+    moment = rising_crossing(time, ready, 0.5)
+    return float(np.interp(moment, time, ss))
+
+
 def held_mean(time, value, start, stop):
     """Mean of value from start to stop, by the trapezoid rule on its own samples."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
@@ -920,16 +932,16 @@ def error_pct(model_value, transistor_value, what):
     return abs(model_value - transistor_value) / transistor_value * 100
 
 
-def softstart(table, fb_ratio, vcore):
-    """Soft-start current on the ramp and the ss level at which READY rises,
-    from ss held in a DC sweep with columns ss, current into the source,
-    READY and VOUT.
+def softstart(table, fb_ratio):
+    """Soft-start current on the ramp, from ss held in a DC sweep with columns
+    ss, current into the source, READY and VOUT. READY is not used, because
+    its detector has hysteresis and the sweep runs downwards.
 
     The current is the one that charges ss over the span of VOUT's 10 to 90%
     in the same time as the swept current does, a harmonic mean.
     """
     order = np.argsort(table[:, 0])
-    ss, current, ready, vout = (table[order, column] for column in range(4))
+    ss, current, vout = (table[order, column] for column in (0, 1, 3))
     if np.any(np.diff(ss) <= 0):
         raise ExtractError("soft-start sweep: ss repeats")
     low, high = 0.1 * VOUT_NOMINAL * fb_ratio, 0.9 * VOUT_NOMINAL * fb_ratio
@@ -946,7 +958,6 @@ def softstart(table, fb_ratio, vcore):
     follow = np.abs(vout[span] * fb_ratio - ss[span])
     return {
         "current": (high - low) / charge_time,
-        "ready_level": rising_crossing(ss, ready / vcore, 0.5),
         "follow_error": float(np.max(follow)),
     }
 
@@ -973,7 +984,7 @@ def limit_points(values):
     }
 
 
-def extract(workdir, values, vdd, vcore):
+def extract(workdir, values, vdd):
     """Model parameters from the block runs in workdir and the printed values."""
     workdir = Path(workdir)
     parameters = {}
@@ -1075,7 +1086,7 @@ def extract(workdir, values, vdd, vcore):
     notes["follower_shift_spread"] = abs(shifts[0] - shifts[1])
 
     # soft-start and READY
-    ramp = softstart(read_table(workdir / "softstart.txt", 4), ratios[NOMINAL_CODE], vcore)
+    ramp = softstart(read_table(workdir / "softstart.txt", 4), ratios[NOMINAL_CODE])
     if values["ss_capacitance"] <= 0:
         raise ExtractError("ss capacitance is not positive")
     if values["ss_rest"] > vdd + 0.01:
@@ -1084,7 +1095,6 @@ def extract(workdir, values, vdd, vcore):
         "SOFTSTART_CURRENT": ramp["current"],
         "SOFTSTART_CAPACITANCE": values["ss_capacitance"],
         "SOFTSTART_HEADROOM": max(vdd - values["ss_rest"], 0.0),
-        "READY_LEVEL": ramp["ready_level"],
     })
     notes["ss_follow_error"] = ramp["follow_error"]
 
@@ -1207,13 +1217,15 @@ def main():
         run_ngspice(workdir, "devices", devices_deck(root, header, netlist, vdd))
         output = run_ngspice(workdir, "blocks", blocks_deck(root, header, netlist, vdd, vcore))
         values = parse_values(output, block_names())
-        parameters, ratios, notes = extract(workdir, values, vdd, vcore)
+        parameters, ratios, notes = extract(workdir, values, vdd)
 
-        # ok's delay comes from the power-up, where the bias starts as it does on the chip
+        # ok's delay and READY's level come from the power-up, where the bias
+        # starts as it does on the chip and ss rises as it does there
         run_ngspice(workdir, "power", power_deck(root, header, netlist, vcore))
         time, vin, vout, ok, ss, ready = read_table(workdir / "power.txt", 6).T
         transistor_power = power_up(time, vin, vout, ok / np.maximum(vin, OK_SUPPLY), ready / vcore)
         parameters["OK_DELAY"] = transistor_power["ok_delay"]
+        parameters["READY_LEVEL"] = ready_level(time, ss, ready / vcore)
         with open(workdir / "model_parameters.txt", "w") as record:
             for name, value in list(parameters.items()) + list(notes.items()):
                 record.write(f"{name:<26} {value:.6g}\n")

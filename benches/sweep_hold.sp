@@ -9,3 +9,7 @@
 
 AHOLD  hold  dhold
 .model dhold d_pullup
+
+* A sweep point solved from its neighbour took more than the default 50
+* iterations in one mismatch sample of the trim testbench at ss_cold.
+.options itl2=200

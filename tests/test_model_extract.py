@@ -342,9 +342,8 @@ def test_mode_figures_either_side(model_rise, model_short, rise_error, short_err
 
 
 def test_softstart_constant_current():
-    result = model.softstart(sweep_table(lambda ss: np.full_like(ss, 100e-9)), 2 / 3, 1.8)
+    result = model.softstart(sweep_table(lambda ss: np.full_like(ss, 100e-9)), 2 / 3)
     assert result["current"] == pytest.approx(100e-9, rel=1e-9)
-    assert result["ready_level"] == pytest.approx(1.99, abs=0.011)
     assert result["follow_error"] == pytest.approx(0.0, abs=1e-12)
 
 
@@ -353,27 +352,42 @@ def test_softstart_current_is_the_harmonic_mean():
     def current(ss):
         return 200e-9 - 100e-9 * ss
 
-    result = model.softstart(sweep_table(current), 2 / 3, 1.8)
+    result = model.softstart(sweep_table(current), 2 / 3)
     low, high = 0.12, 1.08
     expected = (high - low) / (np.log(current(low) / current(high)) / 100e-9)
     assert result["current"] == pytest.approx(expected, rel=1e-3)
 
 
-def test_softstart_with_ready_already_high_is_refused():
-    with pytest.raises(model.ExtractError, match="already at"):
-        model.softstart(sweep_table(lambda ss: np.full_like(ss, 100e-9), ready_level=-1.0), 2 / 3, 1.8)
+def test_ready_level_known_ramp():
+    # ss rises at 10 mV/us and READY rises at 200 us, so ss is 2.0 V there
+    time = np.linspace(0, 300e-6, 3001)
+    ss = 1e4 * time
+    ready = np.where(time >= 200e-6, 1.0, 0.0)
+    assert model.ready_level(time, ss, ready) == pytest.approx(2.0, abs=0.011)
+
+
+def test_ready_level_from_a_falling_ramp_differs():
+    # the same READY against an ss that falls gives the falling level, not the rising one
+    time = np.linspace(0, 300e-6, 3001)
+    ready = np.where(time >= 200e-6, 1.0, 0.0)
+    assert model.ready_level(time, 3.0 - 1e4 * time, ready) == pytest.approx(1.0, abs=0.011)
+
+
+def test_ready_level_without_ready_is_refused():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(model.ExtractError, match="never reaches"):
+        model.ready_level(time, 1e4 * time, np.zeros_like(time))
 
 
 def test_softstart_without_charge_is_refused():
     with pytest.raises(model.ExtractError, match="not charged"):
-        model.softstart(sweep_table(lambda ss: np.full_like(ss, -1e-12)), 2 / 3, 1.8)
+        model.softstart(sweep_table(lambda ss: np.full_like(ss, -1e-12)), 2 / 3)
 
 
 def test_softstart_sweep_of_the_first_cut():
     table = model.read_table(CASES / "model_softstart_tt.txt", 4)
-    result = model.softstart(table, 2 / 3, 1.8)
+    result = model.softstart(table, 2 / 3)
     assert 100e-9 < result["current"] < 250e-9
-    assert 1.2 < result["ready_level"] < 5.0
 
 
 def test_softstart_sweep_garbled():
