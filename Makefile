@@ -103,14 +103,17 @@ plots: $(VENV)/bin/matplotlib-stamp layout
 	signoff sim $(CONFIG) stability --corner tt --out $(PLOTS)/loop -j 2 \
 	    --at iload=0,1e-3,5e-2 --at cout=0.7e-6 --at esr=0.01
 	signoff sim $(CONFIG) startup --corner tt --out $(PLOTS)/powerup \
-	    --at tramp=1e-5 --at cout=0.7e-6
+	    --at tramp=1e-5 --at cout=1.3e-6
 	signoff sim $(CONFIG) psrr --corner tt --out $(PLOTS)/psrr -j 2 --at cout=0.7e-6,1.3e-6
 	signoff sim $(CONFIG) loadstep --corner tt --out $(PLOTS)/loadstep --at cout=1e-6 --at esr=0.05
 	signoff sim $(CONFIG) ladder --corner tt --out $(PLOTS)/ladder
 	signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model
+	signoff sim $(CONFIG) limit_short --corner tt --out $(PLOTS)/short --at vdd=5.5 --at cout=1.3e-6
+	signoff sim $(CONFIG) limit_knee --corner tt --out $(PLOTS)/knee -j 2 --at vdd=3.0,5.5
 	$(VENV)/bin/python doc/plots/plot.py --loop $(PLOTS)/loop/spec/stability \
 	    --powerup $(PLOTS)/powerup/spec/startup --psrr $(PLOTS)/psrr/spec/psrr \
 	    --loadstep $(PLOTS)/loadstep/spec/loadstep --ladder $(PLOTS)/ladder/spec/ladder \
+	    --short $(PLOTS)/short/spec/limit_short --knee $(PLOTS)/knee/spec/limit_knee \
 	    --model $(PLOTS)/model/spec/model/tt/model_vout.txt
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout/isagate_core.gds doc/plots/core_layout.png
 
@@ -119,7 +122,7 @@ plots: $(VENV)/bin/matplotlib-stamp layout
 # ------------------------------------------------------------------------------
 CROSSING_DIR   := $(BUILD)/crossings
 CROSSINGS      := ff_hot_3v0_low ss_hot_3v0_high ss_cold_3v0_low ff_cold_5v5_high ss_cold_5v5_high_1v62
-BLOCK_BENCHES  := comparator bias buffer ladder level_shifter
+BLOCK_BENCHES  := comparator bias buffer ladder level_shifter softstart limit_knee
 CROSSING_CASES := top-ss_cold_5v5_high_1v62 \
                   $(foreach corner,$(CROSSINGS),trim-$(corner)) \
                   $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),$(bench)-$(corner)))

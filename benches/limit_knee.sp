@@ -6,7 +6,7 @@
 .include $ROOT/benches/isagate_fixture.sp
 .include $ROOT/benches/sweep_hold.sp
 
-* The load is a conductance swept as a voltage, 1 mS a volt, so that the sweep
+* The load is a conductance swept as a voltage, 1 S a volt, so that the sweep
 * can run past the limit down to a near short without driving VOUT below ground.
 VIN    vin   0 {vdd}
 VGLOAD gload 0 0
@@ -30,6 +30,9 @@ let knee_ma = 1.62*g_knee*1000
 let i_2ohm_ma = i_2ohm*1000
 print vout_0ma vea_knee gate_knee i_2ohm_ma
 print knee_ma
+
+* load line for the datasheet plot
+wrdata knee.txt v(vout) iload
 .endc
 
 .end

@@ -44,6 +44,9 @@ if end_error_pct < 1
 else
   echo VOUT ends outside 1.8 V +/- 1% after the short opens
 end
+
+* waveforms for the datasheet plot
+wrdata short.txt v(vout) i(VIN)
 .endc
 
 .end

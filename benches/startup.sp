@@ -67,7 +67,7 @@ let iin_peak_ma = -iin_min*1e3
 print iin_peak_ma
 
 * waveforms for the datasheet plot
-wrdata powerup.txt v(vin) v(vout) v(xdut.xreg.gate)
+wrdata powerup.txt v(vin) v(vout) v(xdut.xreg.gate) i(VIN)
 .endc
 
 .end

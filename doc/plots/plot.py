@@ -47,16 +47,43 @@ def loop_plot(folders, target):
     figure.savefig(target, dpi=90)
 
 
-def powerup_plot(folder, target):
-    time, vin, _, vout, _, gate = columns(folder / "powerup.txt", 3)
-    shown = [index for index, value in enumerate(time) if value <= 80e-6]
-    figure, axis = plt.subplots(figsize=(6, 3.2))
+def voltage_and_current(time, voltages, current, target, stop):
+    """Voltages above, a supply current in mA below, from 0 to stop."""
+    shown = [index for index, value in enumerate(time) if value <= stop]
     micro = [time[index] * 1e6 for index in shown]
-    axis.plot(micro, [vin[index] for index in shown], label="VIN")
-    axis.plot(micro, [gate[index] for index in shown], label="pass gate")
-    axis.plot(micro, [vout[index] for index in shown], label="VOUT")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    for label, values in voltages:
+        upper.plot(micro, [values[index] for index in shown], label=label)
+    lower.plot(micro, [-current[index] * 1e3 for index in shown], color="black")
+    upper.set_ylabel("V")
+    lower.set_ylabel("VIN current (mA)")
+    lower.set_xlabel("time (us)")
+    upper.legend(fontsize=8)
+    upper.grid(True, linewidth=0.3)
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def powerup_plot(folder, target):
+    time, vin, _, vout, _, gate, _, current = columns(folder / "powerup.txt", 4)
+    voltage_and_current(time, [("VIN", vin), ("pass gate", gate), ("VOUT", vout)], current,
+                        target, 300e-6)
+
+
+def short_plot(folder, target):
+    time, vout, _, current = columns(folder / "short.txt", 2)
+    voltage_and_current(time, [("VOUT", vout)], current, target, 260e-6)
+
+
+def knee_plot(folders, target):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for label, folder in folders:
+        _, vout, _, load = columns(folder / "knee.txt", 2)
+        axis.plot([value * 1e3 for value in load], vout, label=label)
+    axis.axhline(1.62, color="grey", linewidth=0.5)
+    axis.set_xlabel("load current (mA)")
+    axis.set_ylabel("VOUT (V)")
     axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -145,9 +172,12 @@ def main(arguments):
     psrr_folders = tt_folders(arguments.psrr)
     step_folders = tt_folders(arguments.loadstep)
     ladder_folders = tt_folders(arguments.ladder)
+    short_folders = tt_folders(arguments.short)
+    knee_folders = tt_folders(arguments.knee)
     if not loop_folders or not psrr_folders:
         raise SystemExit("expected loop and supply rejection runs at tt")
-    for name, found in (("power-up", powerup_folders), ("load step", step_folders), ("ladder", ladder_folders)):
+    for name, found in (("power-up", powerup_folders), ("load step", step_folders), ("ladder", ladder_folders),
+                        ("short", short_folders)):
         if len(found) != 1:
             raise SystemExit(f"expected one {name} run at tt, found {len(found)}")
 
@@ -160,11 +190,16 @@ def main(arguments):
     model_file = Path(arguments.model) if arguments.model else None
     loadstep_plot(step_folders[0], model_file, HERE / "loadstep_tt.png")
     trim_plot(ladder_folders[0] / "run.log", HERE / "trim_steps_tt.png")
+    short_plot(short_folders[0], HERE / "short_tt.png")
+    if not knee_folders:
+        raise SystemExit("expected knee runs at tt")
+    knee_plot([(label(folder).replace("vdd ", "VIN = ") + " V", folder) for folder in knee_folders],
+              HERE / "limit_knee_tt.png")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    for name in ("loop", "powerup", "psrr", "loadstep", "ladder"):
+    for name in ("loop", "powerup", "psrr", "loadstep", "ladder", "short", "knee"):
         parser.add_argument(f"--{name}", required=True)
     parser.add_argument("--model", help="the model's VOUT waveform on the same load step")
     main(parser.parse_args())
