@@ -572,28 +572,34 @@ def fit_ea_limits(fb, current, fb_rest, vref, transconductance):
             "error": float(np.max(np.abs(residual([log_limit]))))}
 
 
+# comparator idle, the macro with its logic loads, and the regulated start
+IDLE_COMPARATOR = """VEN     cmp_en_s  0 0
+VCLK    cmp_clk_s 0 0
+REN     cmp_en_s  cmp_en  1k
+RCLK    cmp_clk_s cmp_clk 1k
+"""
+MACRO = """XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
+CCMPOUT cmp_out 0 5f
+CREADY  ready   0 5f
+"""
+REGULATED_START = """
+* At ss_cold the operating point is found only when ss and ok start at VIN,
+* where the soft-start and the bias leave them.
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
+.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.vea)={vdd-1.9}
+.nodeset v(xdut.xreg.ss)={vdd} v(xdut.xreg.ok)={vdd}
+"""
+
+
 def step_deck(root, header, netlist, vcore):
     """The whole macro on the load step of the loadstep testbench, cut short."""
     ramp = STEP_START + STEP_EDGE
     return f"""* model comparison: transistor load step
 {fixture(root, header, netlist, vcore, NOMINAL_CODE)}
-VEN     cmp_en_s  0 0
-VCLK    cmp_clk_s 0 0
-REN     cmp_en_s  cmp_en  1k
-RCLK    cmp_clk_s cmp_clk 1k
-ILOAD   vout 0 PWL(0 {LIGHT} {STEP_START} {LIGHT} {ramp} {HEAVY} {STEP_STOP} {HEAVY})
+{IDLE_COMPARATOR}ILOAD   vout 0 PWL(0 {LIGHT} {STEP_START} {LIGHT} {ramp} {HEAVY} {STEP_STOP} {HEAVY})
 COUT    vout vesr {COUT}
 RESR    vesr 0 {ESR}
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
-CCMPOUT cmp_out 0 5f
-CREADY  ready   0 5f
-
-* At ss_cold the operating point is found only when ss and ok start at VIN,
-* where the soft-start and the bias leave them.
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.vea)={{vdd-1.9}}
-.nodeset v(xdut.xreg.ss)={{vdd}} v(xdut.xreg.ok)={{vdd}}
-
+{MACRO}{REGULATED_START}
 .control
 optran 1 1 1 0 1u 0
 save vout
@@ -618,16 +624,9 @@ def power_deck(root, header, netlist, vcore):
     """
     return f"""* model comparison: transistor power-up
 {fixture(root, header, netlist, vcore, NOMINAL_CODE, supply=f"PWL(0 0 {SUPPLY_RAMP} {{vdd}})", target=0)}
-VEN     cmp_en_s  0 0
-VCLK    cmp_clk_s 0 0
-REN     cmp_en_s  cmp_en  1k
-RCLK    cmp_clk_s cmp_clk 1k
-COUT    vout vesr {COUT}
+{IDLE_COMPARATOR}COUT    vout vesr {COUT}
 RESR    vesr 0 {ESR}
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
-CCMPOUT cmp_out 0 5f
-CREADY  ready   0 5f
-
+{MACRO}
 .control
 set wr_singlescale
 save vin vout ready xdut.xreg.ok xdut.xreg.ss
@@ -647,25 +646,12 @@ def short_deck(root, header, netlist, vcore):
     """
     return f"""* model comparison: transistor short circuit
 {fixture(root, header, netlist, vcore, NOMINAL_CODE)}
-VEN     cmp_en_s  0 0
-VCLK    cmp_clk_s 0 0
-REN     cmp_en_s  cmp_en  1k
-RCLK    cmp_clk_s cmp_clk 1k
-COUT    vout vesr {COUT}
+{IDLE_COMPARATOR}COUT    vout vesr {COUT}
 RESR    vesr 0 {ESR}
 VSHORT  shorting  0 PWL(0 0 {SHORT_START} 0 {SHORT_START + SHORT_EDGE} 1)
 VSENSE  vout      vshort 0
 BSHORT  vshort    0 I = v(vshort)*v(shorting)/{SHORT_RESISTANCE}
-XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk vtgt cmp_out ready isagate_top
-CCMPOUT cmp_out 0 5f
-CREADY  ready   0 5f
-
-* At ss_cold the operating point is found only when ss and ok start at VIN,
-* where the soft-start and the bias leave them.
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vdd-1.0}} v(xdut.vea)={{vdd-1.9}}
-.nodeset v(xdut.xreg.ss)={{vdd}} v(xdut.xreg.ok)={{vdd}}
-
+{MACRO}{REGULATED_START}
 .control
 optran 1 1 1 0 1u 0
 set wr_singlescale
