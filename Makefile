@@ -7,6 +7,7 @@ BUILD   := build
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 PDK     ?= sky130A
+export PDK_ROOT PDK
 
 .PHONY: all rtl layout ladder top test signoff sim clean trim-codes plots crossings flow
 
