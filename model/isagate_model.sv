@@ -70,24 +70,22 @@ module isagate_model #(
     // Supply monitor and soft-start (model bench)
     // -------------------------------------------------------------------------
     parameter real   OK_SUPPLY               = 2.5,        // V, VIN above which ok may rise, design value
-    parameter real   OK_DELAY                = 23.9e-6,    // s, ok after VIN passes OK_SUPPLY, power-up transient
-    parameter real   SOFTSTART_CURRENT       = 155.5e-9,   // A, into ss on the ramp, DC sweep of ss held
-    parameter real   SOFTSTART_CAPACITANCE   = 5.29e-12,   // F, at ss halfway up the ramp, test current AC
-    parameter real   SOFTSTART_HEADROOM      = 10e-6,      // V, vin - ss at rest, operating point
-    parameter real   READY_LEVEL             = 2.01,       // V, ss at which READY rises, DC sweep of ss held
+    parameter real   OK_DELAY                = 23.8e-6,    // s, ok after VIN passes OK_SUPPLY, power-up transient
+    parameter real   SOFTSTART_CURRENT       = 46.0e-9,    // A, into ss on the ramp, DC sweep of ss held
+    parameter real   SOFTSTART_CAPACITANCE   = 4.78e-12,   // F, at ss halfway up the ramp, test current AC
+    parameter real   SOFTSTART_HEADROOM      = 30e-6,      // V, vin - ss at rest, operating point
+    parameter real   READY_LEVEL             = 2.04,       // V, ss at which READY rises, power-up transient
 
     // -------------------------------------------------------------------------
     // Current limit, VOUT held through 50 mOhm (model bench)
     // -------------------------------------------------------------------------
-    // The first-cut limit block limits nothing, so these are the pass
-    // device's own currents with the loop at full drive.
     parameter real   LIMIT_SUPPLY_LOW        = 3.0,        // V, VIN of the low points
     parameter real   LIMIT_SUPPLY_HIGH       = 5.5,        // V, VIN of the high points
     parameter real   LIMIT_VOUT              = 1.62,       // V, VOUT 10% low, the regulation points
-    parameter real   LIMIT_REGULATION_LOW    = 247.5e-3,   // A, at LIMIT_VOUT and LIMIT_SUPPLY_LOW, operating point
-    parameter real   LIMIT_REGULATION_HIGH   = 375.9e-3,   // A, at LIMIT_VOUT and LIMIT_SUPPLY_HIGH
-    parameter real   LIMIT_SHORT_LOW         = 305.9e-3,   // A, VOUT at 0 V and LIMIT_SUPPLY_LOW
-    parameter real   LIMIT_SHORT_HIGH        = 473.4e-3,   // A, VOUT at 0 V and LIMIT_SUPPLY_HIGH
+    parameter real   LIMIT_REGULATION_LOW    = 91.1e-3,    // A, at LIMIT_VOUT and LIMIT_SUPPLY_LOW, operating point
+    parameter real   LIMIT_REGULATION_HIGH   = 92.0e-3,    // A, at LIMIT_VOUT and LIMIT_SUPPLY_HIGH
+    parameter real   LIMIT_SHORT_LOW         = 115.6e-3,   // A, VOUT at 0 V and LIMIT_SUPPLY_LOW
+    parameter real   LIMIT_SHORT_HIGH        = 127.9e-3,   // A, VOUT at 0 V and LIMIT_SUPPLY_HIGH
 
     // -------------------------------------------------------------------------
     // Supply current
