@@ -28,10 +28,17 @@ from the tester, and the trim search in SystemVerilog steps the code from the
 comparator's decisions. A beta-multiplier bias cell with its own start-up
 feeds every block, and holds the pass gate at VIN until the bias has settled.
 
+Two modes protect the output and the supply. A soft-start ramps the
+amplifier's reference from 0 V after every power-up and every brown-out, so
+VOUT rises in about 70 to 120 us and the supply current stays below 45 mA
+with 1.3 uF. READY tells the chip and the trim search that the ramp has
+ended. A current limit takes the loop over when the load draws more than 79
+to 110 mA, down to a short, without foldback.
+
 Every analog device is a 5 V (g5v0d10v5) device on VIN. The error amplifier
 and the follower form the drawn core, isagate_core. The pass device, ladder,
-bias, comparator and level shifters are schematics, simulated with junction
-areas and estimated wire loads.
+bias, comparator, level shifters, soft-start and current limit are
+schematics, simulated with junction areas and estimated wire loads.
 
 2. Block diagram
 ----------------
@@ -41,15 +48,19 @@ The figure below shows the blocks and the signals between them.
 ::
 
     VREF ──►┌────────┐  vea  ┌──────────┐ gate ┌──────┐
-    fb ────►│  EA    ├──────►│   SSF    ├─────►│ pass ├──► VOUT ──┬── Cout + ESR
-            └───▲────┘       │ R1-C1@V1 │      └──────┘          │   (external)
-                │            └────▲─────┘                       ▼
-         ┌──────┴─────┐           │ ok (gate hold)       ┌─────────────┐
-         │ bias, ok   ├───────────┘                      │ ladder, Cff │── fb
-         └────────────┘     TRIM[4:0] ─► level shifters ►│ 32:1 tree   │── sense
-                                                         └─────────────┘
+    fb ────►│  EA    ├──┬───►│   SSF    ├─────►│ pass ├──► VOUT ──┬── Cout + ESR
+    ss ────►│        │  │    │ R1-C1@V1 │      └──┬───┘          │   (external)
+            └────────┘  │    └────▲─────┘         │ isense        ▼
+                        │         │ ok      ┌─────▼─────┐  ┌─────────────┐
+                        └─────────┼─────────┤   limit   │  │ ladder, Cff │── fb
+         ┌────────────┐           │         └───────────┘  │ 32:1 tree   │── sense
+         │ bias, ok   ├───────────┤                        └─────────────┘
+         └────────────┘           │ ok          TRIM[4:0] ─► level shifters
+         ┌────────────┐◄──────────┘
+         │ soft-start ├──► ss, READY ──► trim search (rtl/isagate_trim.sv)
+         └────────────┘
     VTGT ──►┌────────────┐◄── sense
-            │ comparator ├──► CMP_OUT ──► trim search (rtl/isagate_trim.sv)
+            │ comparator ├──► CMP_OUT ──► trim search
             └────────────┘◄── CMP_CLK, CMP_EN (level shifted)
 
 The blocks are listed in the following table.
@@ -61,10 +72,14 @@ Bias, start-up and supply monitor  isagate_bias            design/isagate_bias.s
 Error amplifier                    isagate_ea              design/isagate_ea.sp
 Super source follower              isagate_buffer          design/isagate_buffer.sp
 Core (amplifier and follower)      isagate_core            design/isagate_core.sp, layout
-Pass device and output discharge   isagate_pass            design/isagate_pass.sp
+Pass device, sense slice,          isagate_pass            design/isagate_pass.sp
+output discharge
+Soft-start and READY               isagate_softstart       design/isagate_softstart.sp
+Current limit                      isagate_limit           design/isagate_limit.sp
 Ladder and tap selector            isagate_ladder          design/isagate_ladder.sp
 Level shifter (7 instances)        isagate_level_shifter   design/isagate_level_shifter.sp
 Trim comparator                    isagate_comparator      design/isagate_comparator.sp
+Regulator                          isagate_regulator       design/isagate_regulator.sp
 Macro                              isagate_top             design/isagate_top.sp
 Trim search                        isagate_trim            rtl/isagate_trim.sv
 Real-number model                  isagate_model           model/isagate_model.sv
@@ -82,12 +97,14 @@ VIN        supply     3.0 to 5.5 V     input rail
 GND        supply     0 V              ground
 VOUT       output     1.8 V            regulated output, 0 to 50 mA
 VREF       input      1.2 V            reference, from the bench through its source impedance
-VCORE      supply     1.62 to 1.98 V   low side of the level shifters
+VCORE      supply     1.62 to 1.98 V   low side of the level shifters and of READY
 TRIM[4:0]  input      VCORE            trim code, 16 nominal, one step up raises VOUT by 0.4%
 CMP_EN     input      VCORE            comparator enable, low for no current
 CMP_CLK    input      VCORE            comparator and trim search clock, 1 MHz
 VTGT       input      analog           tester target for the sense tap, 1.2024 V
 CMP_OUT    output     VCORE            high when the sense tap lies above VTGT
+READY      output     VCORE            high once the soft-start ramp has ended, low
+                                       again on a brown-out that drops ok
 =========  =========  ===============  ==================================================
 
 The trim search, which sits in the VCORE domain of the chip, has the ports
@@ -99,12 +116,21 @@ Port      Direction  Function
 clk       input      CMP_CLK
 rst_n     input      asynchronous reset, active low, sets the code to 16
 start     input      a rising edge starts a search, ignored while busy
+ready     input      READY, through a two-flop synchroniser
 cmp       input      CMP_OUT
 trim      output     TRIM[4:0]
-cmp_en    output     CMP_EN, high while busy
-busy      output     search in progress
+cmp_en    output     CMP_EN, high while a search samples
+busy      output     search accepted or in progress
 done      output     search finished, trim holds the result
 ========  =========  ==========================================================
+
+A start that arrives while READY is low is accepted, and busy rises at once.
+The search begins two to three clocks after READY rises, and CMP_EN stays low
+until then. If READY falls during a search, CMP_EN falls within three
+clocks, busy stays high and the code is held. Once READY is high again the
+search starts over from the top bit, and done follows only a whole search
+taken with READY high. A brown-out after done keeps the code and done, and a
+new search needs a new start edge.
 
 4. Operating conditions
 -----------------------
@@ -115,13 +141,21 @@ The characteristics of section 5 hold under the following conditions.
 Parameter              Range                Note
 =====================  ===================  ========================================
 VIN                    3.0 to 5.5 V
-Junction temperature   -40 to 125 C
-Load current           0 to 50 mA
+Junction temperature   -40 to 125 C         no thermal shutdown, see section 7
+Load current           0 to 50 mA           limited at 79 to 110 mA
 Output capacitor       0.7 to 1.3 uF        1 uF +/-30%, ESR 10 to 100 mOhm
-VREF                   1.2 V                from the bench
+VREF                   1.2 V                from the bench, settled before ok rises
 VCORE                  1.62 to 1.98 V
 CMP_CLK                1 MHz at most        the settle count is sized for 1 us a clock
+VTGT                   1.2024 V at test     driven only while VIN is up
 =====================  ===================  ========================================
+
+The loop follows the lower of VREF and the soft-start node ss. VREF must
+therefore be settled before ok rises, 17 to 24 us after VIN passes 2.5 V. A
+VREF that arrives after the ramp bypasses the soft-start and lets VOUT
+follow VREF's own rise. While VIN is at 0 V, a tester target on VTGT leaks
+through the unpowered comparator's input switches into the sense tap and
+holds VOUT near 0.34 V, so VTGT should be driven only while VIN is up.
 
 Four corners are simulated for every row, each with the supply and
 temperature that stresses it most.
@@ -138,9 +172,9 @@ ff_hot   ff       5.5 V      125 C        low, 1.98 V
 5. Electrical characteristics
 -----------------------------
 
-Every figure in this section, and in sections 8 to 10, comes from ``signoff
+Every figure in this section, and in sections 7 to 11, comes from ``signoff
 run signoff/isagate.toml`` in the clean-clone run of ``.ci/run`` on commit
-5b304f2 (2026-12-24, 1402 s wall on 8 cores). Figures marked extracted come
+0f8136c (2026-12-25, 1575 s wall on 8 cores). Figures marked extracted come
 from testbenches that hold the drawn core as its extracted netlist
 (capacitance only), with the other blocks as schematics. Figures marked
 schematic come from block testbenches without the core. The limits are the
@@ -155,20 +189,28 @@ The table below gives the figures at tt (5.0 V, 27 C) with 1 uF and
 =================================================  ===========  ===========  ===============
 Parameter                                          Typical      Limit        Netlist
 =================================================  ===========  ===========  ===============
-Output voltage, code 16, 10 mA (before trim)       1.806 V                   extracted
 Output error before trim, code 16                  0.465%       6%           extracted
 Output error after trim, over supply,              0.232%       1%           extracted
 temperature and 0 to 50 mA
 Load regulation, 0 to 50 mA at 3.0 V, -40 C        0.203%       1%           extracted
-Phase margin, 0 to 50 mA, 0.7 to 1.3 uF,           55.3 deg     45 deg min   extracted
+Phase margin, 0 to 50 mA, 0.7 to 1.3 uF,           54.9 deg     45 deg min   extracted
 10 to 100 mOhm (worst at 50 uA)
-Gate pole over loop crossover, worst load          9.8          1 min        extracted
-Undershoot, 1 to 50 mA in 1 us, 1.3 uF, 10 mOhm    11.2 mV      90 mV        extracted
-PSRR at 10 kHz, 50 mA                              55.0 dB      40 dB min    extracted
+Gate pole over loop crossover, worst load          9.9          1 min        extracted
+Undershoot, 1 to 50 mA in 1 us, worst of           11.3 mV      90 mV        extracted
+0.7 and 1.3 uF, 10 and 100 mOhm
+PSRR at 10 kHz, 50 mA                              54.8 dB      40 dB min    extracted
 Quiescent current, no load                         58.4 uA      80 uA        extracted
-Whole macro, power-up, trim search, 50 mA          0.142%       1%           extracted
-VOUT peak at power-up, no load                     1.829 V      1.98 V [1]   extracted
-VOUT inside 1% after the supply ramp, no load      37.4 us      200 us [1]   extracted
+Whole macro, power-up, trim search, 50 mA          0.143%       1%           extracted
+VOUT rise, 10 to 90%, after a 10 us ramp           95.1 us      30 to        extracted
+                                                                150 us [1]
+VIN current peak at power-up, 1.3 uF               37.8 mA      60 mA [1]    extracted
+VOUT above its settled value at power-up           0.33 mV      9 mV [1]     extracted
+VOUT inside 1% after the supply ramp, no load      146.3 us     200 us [1]   extracted
+VOUT inside 1% after the ramp, 36 Ohm, 1.3 uF      146.8 us     300 us [1]   extracted
+Load current at VOUT 10% low, 3.0 and 5.5 V        91.2 mA      60 to        extracted
+                                                                200 mA [1]
+VIN current into a 50 mOhm short, held, 5.5 V      128.0 mA     200 mA [1]   extracted
+Limit loop phase margin                            60.5 deg     45 deg [1]   extracted
 Trim step between adjacent codes                   0.400%       0.39 to      schematic
                                                                 0.41% [1]
 Level shifter delay, 3.0 and 5.5 V                 5.7 ns       100 ns [1]   schematic
@@ -179,30 +221,45 @@ Level shifter delay, 3.0 and 5.5 V                 5.7 ns       100 ns [1]   sch
 5.2 Characteristics over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The worst figure at each corner is given below, over every load, capacitor
-and ESR that the row's testbench sweeps.
+The worst figure at each corner is given below, over every load, capacitor,
+ESR and supply that the row's testbench sweeps.
 
 =============================================  ========  ========  ========  ========  ============
 Parameter                                      tt        ss_cold   ff_cold   ff_hot    Limit
 =============================================  ========  ========  ========  ========  ============
-Phase margin (deg)                             55.3      55.1      55.5      55.4      45 min
-Gate pole over crossover                       9.8       11.0      8.3       11.5      1 min
-C1 margin of the follower                      5.10      5.63      4.47      4.69      1 min
-C1 over the V1 parasitic                       71.5      75.8      64.0      64.6      10 min [1]
+Phase margin (deg)                             54.9      54.7      55.1      54.6      45 min
+Gate pole over crossover                       9.9       11.1      8.5       11.6      1 min
+C1 margin of the follower                      5.11      5.64      4.47      4.70      1 min
+C1 over the V1 parasitic                       71.2      75.5      63.8      64.3      10 min [1]
 Output error after trim (%)                    0.232     0.237     0.256     0.256     1
-Output error before trim, code 16 (%)          0.465     0.375     0.441     0.615     6
+Output error before trim, code 16 (%)          0.465     0.375     0.442     0.615     6
 Load regulation at 3.0 V, -40 C (%)            0.203     0.209     0.198     0.198     1
-Undershoot, 1 to 50 mA (mV)                    11.2      12.5      8.6       12.2      90
-PSRR at 10 kHz, 50 mA (dB)                     55.0      55.2      55.4      53.9      40 min
-Whole macro after trim search, 50 mA (%)       0.142     0.237     0.131     0.054     1
-VOUT peak at power-up (V)                      1.829     1.820     1.829     1.832     1.98 [1]
-VOUT inside 1% after the ramp (us)             37.4      49.8      28.1      33.3      200 [1]
-VOUT shift at comparator enable (mV)           0.084     0.233     0.103     0.093     3.6 [1]
+Undershoot, 1 to 50 mA (mV)                    11.3      12.6      8.7       12.3      90
+PSRR at 10 kHz, 50 mA (dB)                     54.8      55.2      55.3      53.8      40 min
+Whole macro after trim search, 50 mA (%)       0.143     0.237     0.132     0.054     1
+VOUT peak at power-up (V)                      1.809     1.807     1.808     1.811     1.98 [1]
+VOUT inside 1% after the ramp (us)             146.3     178.4     121.1     108.6     200 [1]
+VOUT rise, 10 to 90% (us)                      95.1      121.8     81.8      71.5      30 to 150 [1]
+VIN current peak at power-up (mA)              37.8      34.2      44.1      41.6      60 [1]
+VOUT above its settled value (mV)              0.33      0.57      0.44      0.22      9 [1]
+VOUT inside 1% in 36 Ohm (us)                  146.8     179.1     121.4     109.2     300 [1]
+READY restarts after a brown-out               yes       yes       yes       yes       yes [1]
+VIN current peak on that restart (mA)          51.1      46.2      58.0      56.3      60 [1]
+Load current at VOUT 10% low (mA)              91.2      78.6      80.8      106.9     60 min [1]
+                                               92.1      79.0      81.6      110.0     200 [1]
+VIN current into a short, held (mA)            128.0     116.9     121.9     145.4     200 [1]
+VOUT inside 1% after the short (us)            24.8      28.7      26.8      22.9      200 [1]
+VOUT peak after the short (V)                  1.817     1.815     1.814     1.821     1.98 [1]
+Limit loop phase margin (deg)                  60.5      60.7      58.2      77.6      45 min [1]
+VOUT shift at comparator enable (mV)           0.087     0.052     0.104     0.094     3.6 [1]
 Trim step, smallest (%)                        0.400     0.401     0.402     0.398     0.39 min [1]
 Trim step, largest (%)                         0.400     0.401     0.403     0.399     0.41 [1]
 Level shifter delay (ns)                       5.7       5.7       4.3       6.0       100 [1]
 Wrong comparator decisions                     0         0         0         0         0 [1]
-Model undershoot against transistors (%)       1.65      1.69      1.92      0.70      15
+ok threshold on a slow return (V)              2.54      2.65      2.53      2.40      2.2 to 2.8 [1]
+Model undershoot against transistors (%)       1.65      1.68      1.93      0.62      15
+Model rise time against transistors (%)        5.16      3.48      5.73      6.75      15 [1]
+Model short current against transistors (%)    8.73      0.05      0.12      0.10      15 [1]
 =============================================  ========  ========  ========  ========  ============
 
 [1] Project row.
@@ -210,7 +267,10 @@ Model undershoot against transistors (%)       1.65      1.69      1.92      0.7
 The output error after trim is the worst over 3.0, 5.0 and 5.5 V, -40, 27
 and 125 C, and 0, 10 and 50 mA, after a search at 27 C, 5.0 V and 10 mA. The
 quiescent current is specified at tt only. At every corner the bias cell
-has settled by the end of the supply ramp, against a limit of 50 us.
+has settled by the end of the supply ramp, against a limit of 50 us, ok falls
+on a slow dip of VIN to 2.0 V and rises again, and ok is never high while a
+bias output is more than 5% from its final value (project rows). The knee
+row gives the figure at 3.0 V above the one at 5.5 V.
 
 5.3 Mismatch
 ~~~~~~~~~~~~
@@ -223,8 +283,8 @@ code 16.
 ================================================  ==========  ===========  =======
 Parameter                                         Samples     Worst        Limit
 ================================================  ==========  ===========  =======
-Output error after trim, every condition          8           0.557%       1%
-Output error before trim, code 16                 16          0.653%       6%
+Output error after trim, every condition          8           0.378%       1%
+Output error before trim, code 16                 16          0.808%       6%
 ================================================  ==========  ===========  =======
 
 Outside CI, the crossings run on commit 334a3ab (``make crossings``,
@@ -236,7 +296,7 @@ ff_hot, and before trim 0.58% and 0.79%.
 -----------------
 
 The curves are drawn by ``doc/plots/plot.py`` (``make plots``) from the
-project's testbenches at tt, run outside CI on commit 7e7addc.
+project's testbenches at tt, run outside CI on commit 0f8136c.
 
 The loop gain at no load, 1 mA and 50 mA, with 0.7 uF and 10 mOhm, comes
 from the stability testbench. The crossover rises with the load, and the
@@ -251,15 +311,32 @@ crossover with 0.7 uF.
 .. image:: plots/psrr_tt.png
 
 The load step from 1 to 50 mA with 1 us edges, 1 uF and 50 mOhm, is shown
-with the real-number model's response on the same step (section 8). After
+with the real-number model's response on the same step (section 9). After
 the release to no load the output discharge in isagate_pass pulls VOUT back.
 
 .. image:: plots/loadstep_tt.png
 
-Power-up from 0 V with a 10 us ramp of VIN, 0.7 uF and no load, from the
-start-up testbench. The gate is held at VIN until the bias has settled.
+Power-up from 0 V with a 10 us ramp of VIN, 1.3 uF and no load, from the
+start-up testbench. The gate is held at VIN until ok rises, and ss is
+released a few us later. VOUT then follows the ramp of ss, and the supply
+current stays near 20 mA, Cout times the ramp's slope, after a short peak
+while the loop catches the ramp.
 
 .. image:: plots/powerup_tt.png
+
+VOUT shorted through 50 mOhm at 5.5 V for 50 us and released, with 1.3 uF
+and 100 mOhm of ESR, from the short-circuit testbench. The supply current
+peaks while the limit's comparison node slews, settles at 128 mA within
+about 5 us and is held there. After the release VOUT returns inside 1% within
+25 us, without overshoot beyond 1.82 V.
+
+.. image:: plots/short_tt.png
+
+The load line of the current limit at 3.0 and 5.5 V, from the knee
+testbench, a slow sweep of a conductance load. VOUT is 10% low at 91 and
+92 mA. There is no foldback, so a short draws the held current above.
+
+.. image:: plots/limit_knee_tt.png
 
 The output at each trim code with a 1.2 V reference, and the step between
 adjacent codes relative to the nominal output, come from the ladder
@@ -267,29 +344,94 @@ testbench.
 
 .. image:: plots/trim_steps_tt.png
 
-7. Trim at test
+7. Soft-start, READY and current limit
+--------------------------------------
+
+The soft-start charges a 4.4 pF MIM capacitor at node ss from two strings of
+1 um wide PMOS devices on the bias gate, about 46 nA at tt. While ok is low,
+at power-up and in a brown-out that drops ok, ss is held at 0 V, and it is
+released 3 to 5 us after ok rises, once the follower has brought the gate
+back from VIN to the pass threshold. ss drives a second device on the
+reference side of the amplifier's input pair, so the loop regulates fb to
+the lower of VREF and ss and VOUT follows 1.5 times ss. After the ramp ss
+goes on to VIN, where its device is off. A detector trips when ss passes two
+NMOS Vgs (1.8 to 2.2 V) and, with ok high, drives READY through a VCORE
+output stage whose pull-up is gated from the VIN side, so READY stays low
+while VIN is not up. Nothing in the block conducts once ss has reached VIN.
+
+The current limit senses the pass current in a slice of 1/1000 of the pass
+device, with the same gate and source. The slice's current is mirrored into
+a degenerated mirror and compared with a threshold current from the bias.
+Above the threshold the comparison node falls and turns on a PMOS that
+sources current into vea, which lifts the gate through the follower. A
+2.8 pF MIM at the comparison node sets the limit loop's dominant pole, so
+the loop crosses at 0.54 to 0.98 MHz, below the amplifier-output pole and
+the gate pair. The output is capped by a PMOS from the bias gate at 2.6 to
+3.2 times the amplifier's sink current (scratch runs of the two blocks on
+the schematic, outside CI). The threshold branch is in series
+with the mirror, so the block draws nothing at no load. There is no
+foldback.
+
+The table below gives the figures of the two modes that section 5 does not
+list. The soft-start figures are at no load unless stated, the limit figures
+are the worst of 3.0 and 5.5 V, 0.7 and 1.3 uF.
+
+=================================================  ========  ========  ========  ========
+Figure                                             tt        ss_cold   ff_cold   ff_hot
+=================================================  ========  ========  ========  ========
+ok after VIN passes 2.5 V (us)                     23.8      18.7      17.9      16.8
+READY after ok, top testbench (us)                 207       239       193       136
+ss at which READY rises (V)                        2.04      1.83      2.19      1.79
+VIN current peak, power-up into 36 Ohm (mA)        62.8      59.8      66.6      67.2
+Short-circuit current peak at 3.0 V (mA)           404       356       507       312
+Time until within 10% of the held current,         7.5       8.4       4.2       17.1
+3.0 V (us)
+Short-circuit current peak at 5.5 V (mA)           651       739       800       498
+Time until within 10% of the held current,         4.7       4.6       2.9       7.6
+5.5 V (us)
+Main loop phase margin where the limit sets in,    65.6      63.4      69.2      82.7
+VOUT 1% low (deg)
+=================================================  ========  ========  ========  ========
+
+The brown-out testbench holds VIN at 1.0 V for 100 us with 180 Ohm on the
+output, which is 10 mA at 1.8 V. VOUT falls to about 0.8 V, READY falls, and
+after VIN returns the ramp starts again from 0 V, so the loop only takes
+over once 1.5 times ss has reached VOUT. The restart's supply peak, 46.2 to
+58.0 mA, is then about twice the charging current plus the load. With an
+ideal 10 mA sink in place of the resistor the output falls further and the
+restart peak reaches about 65 mA at ff_cold (a scratch run on the
+schematic, outside CI).
+
+Into a short at 5.5 V the macro dissipates up to 0.8 W (145 mA at ff_hot),
+and about 1 W with the limit at its 200 mA bound. The macro has no thermal
+shutdown, and ngspice models no self-heating, so the chip must limit how long
+a short may last. The short-circuit figures are electrical only.
+
+8. Trim at test
 ---------------
 
 The output is trimmed once at 27 C, 5.0 V and 10 mA at each part, in the
 following steps.
 
-1. Apply VIN, VREF at 1.2 V, VCORE and a 10 mA load, and wait for VOUT to
-   settle (50 us at most after the supply ramp ends).
+1. Apply VIN, VREF at 1.2 V, VCORE and a 10 mA load.
 2. Drive VTGT at 1.2024 V, which is 1.2 V plus half a trim step referred to
    the sense tap, and run CMP_CLK at 1 MHz.
-3. Release rst_n, and give start a rising edge. The search asserts CMP_EN,
-   then for each bit from the MSB walks the code one step a clock towards the
-   trial value, waits 32 clocks and samples CMP_OUT. A trial bit is kept
-   while the sense tap lies at or below VTGT.
+3. Release rst_n, and give start a rising edge. The start may come while
+   the soft-start ramp is still running: the search waits for READY. It
+   then asserts CMP_EN, and for each bit from the MSB walks the code one
+   step a clock towards the trial value, waits 32 clocks and samples
+   CMP_OUT. A trial bit is kept while the sense tap lies at or below VTGT.
 4. When done rises, CMP_EN is low again and the trim output holds the code
    on TRIM[4:0] until the next search or reset.
 
 The search ends on the highest code whose sense tap does not exceed VTGT, so
 the trimmed output lies within half a step of 1.8 V. A search takes 200
-clocks at most (0.2 ms). The comparator draws no current while CMP_EN is
-low, and its wake-up moves VOUT by 0.233 mV at most (project row: 3.6 mV).
+clocks at most (0.2 ms) after READY. In the top testbench the start comes at
+36.2 us, 125 to 235 us before READY, and done follows at 345 to 457 us. The
+comparator draws no current while CMP_EN is low, and its wake-up moves VOUT
+by 0.104 mV at most (project row: 3.6 mV).
 
-8. Real-number model
+9. Real-number model
 --------------------
 
 model/isagate_model.sv is a real-number model of the macro in
@@ -302,40 +444,62 @@ Part                  Equation in the model
 ====================  ==========================================================
 Error amplifier       transconductance with a folding pole and tanh current
                       limits, into Ro_p, two series Rz-Cz sections to VIN and
-                      the output capacitance
+                      the output capacitance, on the lower of VREF and ss
 Follower              second-order pair from vea to the gate, with its DC gain
                       and level shift, frequency and damping taken at 1 and
                       50 mA and interpolated on the pass current
 Pass device           fitted Id(Vsg, Vsd) from weak to strong inversion, with
                       length modulation and a triode region for dropout
+Current limit         pass current clipped at a limit interpolated between
+                      3.0 and 5.5 V, and between VOUT 10% low and a short
 Output                Cout behind its ESR, the load and the ladder current
 Ladder                fb ratio of each code, sense ratio 2/3
+Supply monitor        ok a fixed delay after VIN passes 2.5 V, gate and
+                      amplifier output held at VIN while ok is low
+Soft-start            ss charged at a constant current into its capacitance
+                      while ok is high and emptied while it is low, READY
+                      once ss passes its level with ok high
 Comparator            offset at the sense tap, decided at the rising CMP_CLK
                       edge while CMP_EN is high, 10 ns after the edge
 Supply current        standing current plus the comparator's while enabled
 ====================  ==========================================================
 
 The command bench ``model`` (benches/model.py) takes the parameters at each
-corner from three ngspice runs of the blocks, through the same netlists as
+corner from ngspice runs of the blocks, through the same netlists as
 section 5, with the extracted core. The amplifier and follower parameters
 come from AC and DC runs of the regulator with the loop opened at fb for AC,
 at 1 and 50 mA. The pass device's come from sweeps of Vsg and Vsd, and the
-ladder's from a sweep of the 32 codes. Only the comparator's offset (22 uV)
-and current (6.2 uA) are typical values from the comparator testbench, and
-are not taken at each corner. Each parameter's source is named beside it in
-the model. The bench then runs the model in Icarus and the transistors in
-ngspice on the same load step, from 1 to 50 mA in 1 us with 1 uF and
-50 mOhm, and compares the two undershoots. The table below gives the
-agreement at each corner.
+ladder's from a sweep of the 32 codes. The soft-start current and
+capacitance come from ss held in the regulator, swept and driven in AC. The
+limit's four points are the pass currents with VOUT held 10% low and
+shorted through 50 mOhm, at 3.0 and 5.5 V. ok's delay and READY's level come
+from a transistor power-up with a 10 us ramp, because the detector has
+hysteresis. Only the comparator's offset (22 uV) and current (6.2 uA) are
+typical values from the comparator testbench, and are not taken at each
+corner. Each parameter's source is named beside it in the model, and its
+defaults are the tt extraction of the run of section 5.
 
-=======  ================  ===========  ==========  =====
-Corner   Model undershoot  Transistors  Difference  Limit
-=======  ================  ===========  ==========  =====
-tt       10.47 mV          10.65 mV     1.65%       15%
-ss_cold  11.93 mV          12.13 mV     1.69%       15%
-ff_cold  7.93 mV           8.09 mV      1.92%       15%
-ff_hot   11.70 mV          11.62 mV     0.70%       15%
-=======  ================  ===========  ==========  =====
+The bench then runs the model in Icarus and the transistors in ngspice on
+three cases: the load step from 1 to 50 mA in 1 us with 1 uF and 50 mOhm,
+the power-up from 0 V with a 10 us ramp and no load, and a short of
+50 mOhm held for 40 us. The table below gives the agreement at each corner.
+
+=======  ==================  ====================  =====================
+Corner   Undershoot (mV)     Rise, 10 to 90% (us)  Short, held (mA)
+         model, transistors  model, transistors    model, transistors
+=======  ==================  ====================  =====================
+tt       10.56, 10.73        99.4, 94.5            125.3, 115.2
+ss_cold  12.01, 12.21        125.5, 121.3          99.8, 99.8
+ff_cold  8.00, 8.16          86.1, 81.4            121.6, 121.8
+ff_hot   11.79, 11.72        75.8, 71.0            145.0, 145.2
+=======  ==================  ====================  =====================
+
+The differences are 0.62 to 1.93% in undershoot (limit 15%), 3.5 to 6.8% in
+rise time and 0.05 to 8.7% in short-circuit current (project rows, limit
+15%). The model's rise is 4 to 5 us slower than the transistors' at every
+corner. At tt, between
+the two supplies where the limit points are taken, the model's short
+current is the straight-line interpolation, 8.7% above the transistors'.
 
 The same command also compares the DC figures below. The output at each
 code is the model's against the regulator's operating point at codes 0, 16
@@ -345,8 +509,8 @@ and 31, at 10 mA.
 Figure                              Model                     Transistors
 ==================================  ========================  ========================
 Output at 1 mA, tt                  1.8067 V                  1.8067 V
-Load regulation 1 to 50 mA, tt      2.01 mV                   2.03 mV
-Load regulation 1 to 50 mA, ff_hot  2.82 mV                   2.55 mV
+Load regulation 1 to 50 mA, tt      2.00 mV                   2.03 mV
+Load regulation 1 to 50 mA, ff_hot  2.81 mV                   2.56 mV
 Output at codes 0, 16, 31, tt       1.6902, 1.8057, 1.9141 V  1.6902, 1.8057, 1.9141 V
 Trim step over the corners          0.398 to 0.403%           0.398 to 0.403%
 ==================================  ========================  ========================
@@ -358,24 +522,26 @@ step of 0.548% (0.400% unpatched) and an output at code 31 of 1.9159 V
 (1.9141 V unpatched).
 
 The model's load regulation at ff_hot is about 10% above the transistors',
-because the amplifier's operating points at 1 and 50 mA differ there by
-36 mV in their rest drop, and the model takes the mean. The output discharge
-of isagate_pass, which acts only after the load is released, is not
-modelled. The model's response on the tt load step is drawn with the
+because the amplifier's operating points at 1 and 50 mA differ there in
+their rest drop, and the model takes the mean. The output discharge of
+isagate_pass, which acts only after the load is released, is not modelled,
+and neither is the peak of the short-circuit current before the limit
+settles. The model's response on the tt load step is drawn with the
 transistors' in section 6.
 
-9. Trim search logic
---------------------
+10. Trim search logic
+---------------------
 
 The trim search (rtl/isagate_trim.sv) is a successive approximation over
 the five bits with a reset code of 16. For each bit it walks the code one
 step a clock towards the trial value, so the error amplifier stays linear,
-then waits 32 clocks and samples CMP_OUT. In a short Icarus run of the
-search alone, outside CI, a search from reset to code 31 took 183 clocks,
-and a restart from code 31 to code 0 took 199.
+then waits 32 clocks and samples CMP_OUT. It holds a start until READY is
+high (section 3). In a short Icarus run of the search alone, outside CI, a
+search from reset to code 31 took 183 clocks, and a restart from code 31 to
+code 0 took 199.
 
-The search is checked in Icarus around the real-number model (section 8) by
-the command bench ``logic`` (benches/logic.py), which runs three testbenches.
+The search is checked in Icarus around the real-number model (section 9) by
+the command bench ``logic`` (benches/logic.py), which runs four testbenches.
 Their cases and results in the run of section 5 are listed below.
 
 =====================  =================================================  ==========
@@ -388,8 +554,14 @@ tb_trim_search.sv      22 parts at 5.0 V, 10 mA: untrimmed errors of      22 of 
 tb_trim_sequence.sv    first search, restart after done, start held       6 of 6 pass
                        high, start during a search, reset during a
                        search, search after that reset
+tb_trim_power.sv       start 5 us after ok on the slowest ramp, before    5 of 5 pass
+                       READY, ending at the ideal code; a part that does
+                       not wait for READY ends at code 24 against 7; a
+                       brown-out during a search, which waits again and
+                       still ends at the ideal code
 tb_trim_reset.sv       reset at power-up and 40 clocks into a search,     0 unknowns
-                       with the clock, start and cmp at X or toggling
+                       with the clock, start, ready and cmp at X or
+                       toggling
 =====================  =================================================  ==========
 
 Each part's expected code is taken from the model's own ladder, as the
@@ -402,50 +574,52 @@ The search is placed and routed by the stock OpenROAD flow of the PDK
 (sky130hd) through ``flow/run.sh``, at 10 MHz, ten times its rated clock,
 with a 5% derate in the SDC. The slow corner is ss_n40C_1v60 and the fast
 corner is ff_n40C_1v95, the characterised libraries nearest to the logic
-supply at ss_cold and ff_cold. The results of the command bench ``flow`` are
-given below.
+supply at ss_cold and ff_cold. The ready input is timed like the other
+inputs. The results of the command bench ``flow`` are given below.
 
-==================================  ============================  ========
-Figure                              Value                         Limit
-==================================  ============================  ========
-Setup slack, worst of both corners  76.79 ns                      0 ns min
-Hold slack, worst of both corners   0.089 ns                      0 ns min
-Routing and DRC violations          0                             0
-Cells after synthesis               189
-Instances after routing             270 (2,205 um2 without fill)
-Die                                 70 by 70 um
-==================================  ============================  ========
+==================================  ========
+Figure                              Value
+==================================  ========
+Setup slack, worst of both corners  76.78 ns
+Hold slack, worst of both corners   0.094 ns
+Routing and DRC violations          0
+==================================  ========
 
 The DRC count adds the detailed router's violations, the nets that break the
 antenna rule, and the items of the flow's KLayout DRC of the final GDS. The
 platform's DRC deck checks the metal layers only. The flow's own LVS is not
 run, and the routed block is not checked by Magic or Netgen.
 
-10. Drawn core
+11. Drawn core
 --------------
 
 The error amplifier and the follower are drawn as one cell, isagate_core,
 of 276.5 by 56 um (15,484 um2), by a Magic script (layout/isagate_core.tcl)
-from the PDK's device generators. The input pair is common-centroid with
-dummies, the folding mirror and cascodes are interdigitated, the tail and
-follower current sources are split around their reference diodes, and every
-group has a guard ring. M1, M2, R1 and C1 of the follower sit together, so
-V1 stays short. The cell passes DRC in the PDK's KLayout deck and in Magic's
+from the PDK's device generators. The input pair is one row of 34 fingers:
+the feedback and reference devices in ABBA ABBA order in the middle, and
+the balancing copy and the soft-start device in DSSD order at each end, so
+all four share one centroid, with a dummy at each end. The folding mirror and
+cascodes are interdigitated, the tail and follower current sources are split
+around their reference diodes, and every group has a guard ring. M1, M2, R1
+and C1 of the follower sit together, so V1 stays short. ss enters at the
+left edge with the other inputs, and vea leaves at the foot on metal3, away
+from the gate. The cell passes DRC in the PDK's KLayout deck and in Magic's
 full rules, and LVS matches, in the same run as section 5. Its extraction is
-capacitance only. The core's own configuration holds C1 at 64.0 times the
-extracted V1 parasitic at least (ff_cold), against a project limit of 10.
+capacitance only, and puts 73.2 fF of wiring on vea. The core's own
+configuration holds C1 at 63.8 times the extracted V1 parasitic at least
+(ff_cold), against a project limit of 10.
 
 The amplifier sits on the left, with its lead-lag capacitors along the top,
 and the follower with C1 on the right.
 
 .. image:: plots/core_layout.png
 
-11. Open and unmet rows
+12. Open and unmet rows
 -----------------------
 
 The pending list of the sign-off (signoff/pending) is empty in the run of
-section 5, and every row of the specification is met. One stretch row is
-missed, and is printed in every run without gating it.
+section 5, and every row of the specification and every project row is met.
+One stretch row is missed, and is printed in every run without gating it.
 
 ==========================================  ===========  ===========  ==========
 Row                                         Best figure  Stretch      Status
@@ -455,7 +629,10 @@ Quiescent current at no load, tt            58.4 uA      40 uA        missed
 
 The block budget of the design puts the quiescent current near 59 uA, in
 the bias, the amplifier's branches, the follower and the 5 uA of the
-ladder, so the stretch row is out of reach with these branch currents.
+ladder, so the stretch row is out of reach with these branch currents. The
+soft-start and the current limit add 0.03 uA at tt (58.41 uA against
+58.39 uA for the landed design, in a ``signoff sim`` run of 9f306da outside
+CI).
 
 The following checks were not run, or cover less than their names suggest.
 
@@ -464,8 +641,12 @@ The following checks were not run, or cover less than their names suggest.
   and the flow's LVS is not run.
 * The buffer testbench probes V1 by its extracted name, so it does not run
   on the core's schematic.
-* The stability testbench adds 10 GOhm shunts to every node, because the
-  operating point at 50 and 100 uA on the extracted core did not converge
-  without them. They raise VOUT by 4.4 mV there and are used in no accuracy
-  testbench. The node behind the failure was not isolated.
+* The stability, limit-loop and model block testbenches carry a 1 MOhm
+  resistor from the bias's ok delay node to its pull-up's source. It
+  carries no current at the operating point, and lets the solver find it
+  (design review, section 8). A chip-level simulation that starts the macro
+  from an operating point may need the same help, or a power-up transient.
 * The model's comparator offset and current are taken at tt only.
+* Only the core is drawn. The pass device, ladder, bias, comparator, level
+  shifters, soft-start and current limit are schematics with estimated wire
+  loads, and the macro has no layout or LEF yet.
