@@ -27,7 +27,7 @@ RESR   vesr   0 {esr}
 
 .control
 save vin vout i(VIN) ready xdut.xreg.ok xdut.xreg.ss
-tran 20n 780u
+tran 20n 880u
 
 * ------------------------------------------------------------------------------
 * Power-up into 36 Ohm
@@ -65,9 +65,9 @@ let ready_restarts = (ready_before gt 0.9)*(ready_dip lt 0.1)*(ready_after gt 0.
 print ready_before ready_dip ready_after ready_restarts
 
 * restart inrush, from VIN's return to the end
-meas tran iin_restart_min min i(VIN) from=460u to=780u
+meas tran iin_restart_min min i(VIN) from=460u to=880u
 let iin_restart_ma = -iin_restart_min*1e3
-meas tran vout_dip_v min v(vout) from=350u to=780u
+meas tran vout_dip_v min v(vout) from=350u to=880u
 print iin_restart_ma vout_dip_v
 meas tran ready_rise when ready_share=0.5 rise=1 td=470u
 let ready_restart_us = (ready_rise - 470u)*1e6
