@@ -287,10 +287,16 @@ Output error after trim, every condition          8           0.378%       1%
 Output error before trim, code 16                 16          0.808%       6%
 ================================================  ==========  ===========  =======
 
-Outside CI, the crossings run on commit 334a3ab (``make crossings``,
-doc/crossings.rst) adds mismatch at ss_cold and ff_hot, on the same
-circuits. After trim the worst sample is 0.50% at ss_cold and 0.44% at
-ff_hot, and before trim 0.58% and 0.79%.
+Outside CI, ``make crossings`` (doc/crossings.rst) runs the blocks'
+shortest testbenches at five crossings of the specification's ranges, and
+the mismatch rows at ss_cold and ff_hot, on the circuits of commit 0f8136c.
+Two soft-start cases were rerun on commit 37a8a25, whose testbench runs
+100 us longer so that READY's restart is seen where the ramp is slowest.
+After trim the worst sample is 0.58% at ss_cold and 0.42% at ff_hot, and
+before trim 0.74% and 0.94%. Of 45 cases 44 pass. The restart after a
+brown-out at ss, -40 C, 3.0 V with low resistors and capacitors draws
+62.1 mA against the 60 mA of the inrush row (section 12). The knee lies at
+73.2 to 106.9 mA at the crossings.
 
 6. Typical curves
 -----------------
@@ -633,6 +639,15 @@ ladder, so the stretch row is out of reach with these branch currents. The
 soft-start and the current limit add 0.03 uA at tt (58.41 uA against
 58.39 uA for the landed design, in a ``signoff sim`` run of 9f306da outside
 CI).
+
+One case of the corner crossings, outside CI, misses a project row. After a
+brown-out at ss, -40 C, 3.0 V with low resistors and capacitors, the restart
+draws 62.1 mA against 60 mA (58.0 mA at most at the locked corners). The
+capacitor's low corner speeds the ramp, and the restart's peak is about twice
+the charging current plus the load, because ss restarts from 0 V while VOUT
+still holds about 0.75 V and the loop must catch the ramp. Starting ss from
+the level of fb instead of 0 V at a restart would remove the catch. This is
+not built, and the case is listed here and in doc/crossings.rst.
 
 The following checks were not run, or cover less than their names suggest.
 

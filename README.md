@@ -182,6 +182,13 @@ with an empty HOME and no environment but PATH: `make top` ended with the
 rows function_typical (0.143%) and comparator_wake (0.087 mV) met and exit
 status 0, and `make test` passed its 115 tests.
 
+Outside CI, `make crossings` ran 45 cases at crossings of the
+specification's ranges (doc/crossings.rst, circuits of 0f8136c, two
+soft-start cases rerun on 37a8a25), and 44 pass. The restart after a
+brown-out at ss, -40 C, 3.0 V with low resistors and capacitors draws
+62.1 mA against the 60 mA of the inrush row. It is listed in the datasheet,
+section 12, and not mended.
+
 The design review of the plan, of the first cut, of the two modes and of the
 landed design, with the run that covers each finding, is in
 `doc/design_review.rst`. The corner crossings and the mismatch at the
