@@ -666,11 +666,16 @@ wrdata short.txt v(vout) i(VSENSE)
 # ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
-def model_bench(parameters, vdd):
-    """Icarus testbench around the model with the extracted parameters."""
-    overrides = ",\n".join(
+def parameter_overrides(parameters):
+    """The model's parameters as a SystemVerilog override list."""
+    return ",\n".join(
         f'        .{name}({value})' if isinstance(value, str) else f"        .{name}({value:.9g})"
         for name, value in parameters.items())
+
+
+def model_bench(parameters, vdd):
+    """Icarus testbench around the model with the extracted parameters."""
+    overrides = parameter_overrides(parameters)
     start = round(STEP_START * 1e9)
     edge = round(STEP_EDGE * 1e9)
     stop = round(STEP_STOP * 1e9)
@@ -732,9 +737,7 @@ endmodule
 
 def modes_bench(parameters, vdd):
     """Icarus testbench of the model's power-up and short, as the two decks."""
-    overrides = ",\n".join(
-        f'        .{name}({value})' if isinstance(value, str) else f"        .{name}({value:.9g})"
-        for name, value in parameters.items())
+    overrides = parameter_overrides(parameters)
     ramp = round(SUPPLY_RAMP * 1e9)
     power_stop = round(POWER_STOP * 1e9)
     sample = round(POWER_SAMPLE * 1e9)
