@@ -50,13 +50,7 @@ IINJ   0   vea DC 0 AC 0
 VFB    fb  tap DC 0 AC 0
 
 * start the solver near the regulated state
-.nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(xreg.gate)={vdd-1.0} v(vea)={vdd-1.9}
-
-* The bias's ok delay node has a pull-up of only 20 nA, so gmin stepping holds
-* it low, with the regulator off, until late. Both ends of this resistor sit at
-* VIN at the operating point, so it carries no current there.
-RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
+.include $ROOT/benches/regulator_start.sp
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

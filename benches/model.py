@@ -222,13 +222,7 @@ RFORCE force  vout    1e13
 
 .include {root / 'benches' / 'sweep_hold.sp'}
 
-.nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v({GATE})={vdd - 1.0} v({VEA})={vdd - 1.9}
-
-* The bias's ok delay node has a pull-up of only 20 nA, so gmin stepping holds
-* it low, with the regulator off, until late, and the operating point failed at
-* ss_cold. Both ends of this resistor sit at VIN at the operating point.
-RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
+.include {root / 'benches' / 'regulator_start.sp'}
 """)
 
     control = []

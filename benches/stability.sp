@@ -45,16 +45,7 @@ XREG   vin 0 vout vref vcore ready tap fb vea vea sense ibn_cmp s4 s4b s3 s3b s2
 VINJ   fb tap DC 0 AC 1
 
 * start the solver near the regulated state
-.nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(xreg.gate)={vdd-1.0} v(vea)={vdd-1.9}
-
-* The bias's ok delay node is pulled up by only 20 nA, so gmin stepping holds
-* it low, with ok and the whole regulator off, until gmin falls below a few
-* nS. The regulator then has to jump from off to regulating in one step, and
-* at 50 to 200 uA at ss_cold that step failed. This resistor lets the node
-* follow its pull-up's source through the stepping. Both ends sit at VIN at
-* the operating point, so it carries no current there.
-RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
+.include $ROOT/benches/regulator_start.sp
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

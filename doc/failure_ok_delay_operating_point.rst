@@ -33,4 +33,5 @@ corners) on the extracted core, with VOUT at 1.80605 V at ss_cold and 50 uA
 against 1.81041 V with the shunts. The same resistor is in the limit-loop
 testbench's regulator and in the model bench's block deck, whose operating
 point failed the same way at ss_cold. Decks that start from a power-up do not
-carry it, because it would shorten the delay.
+carry it, because it would shorten the delay. The three share it, with the
+nodesets of the regulated state, through benches/regulator_start.sp.
