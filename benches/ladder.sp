@@ -43,7 +43,7 @@ xls4  vin vcore 0 t4 s4 s4b isagate_level_shifter
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdut  out fb sense 0 s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
+xdut  out fb sense pg 0 s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -325,7 +325,7 @@ VSLICE vin   slice {vdd - 1.8}
 VCODE  code  0 {NOMINAL_CODE + 0.5}
 {switches}
 VLAD   top   0 1.8
-XLAD   top fb sense 0 s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
+XLAD   top fb sense pg 0 s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
 
 .include {root / 'benches' / 'sweep_hold.sp'}
 

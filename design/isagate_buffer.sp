@@ -2,7 +2,7 @@
 * isagate_buffer.sp                  Super source follower for the pass gate
 * ==============================================================================
 
-.subckt isagate_buffer vin gnd in gate ibn ibp ok dis
+.subckt isagate_buffer vin gnd in gate ibn ibp ok dis isense
 
 * ------------------------------------------------------------------------------
 * Bias mirrors

@@ -10,16 +10,17 @@
 + s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 
 XBIAS  vin gnd ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias          isagate_bias
-XCORE  vin gnd ref ss fb vea gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isagate_core
+XCORE  vin gnd ref ss fb vea gate ibn_ea ibp_ea ibn_buf ibp_buf ok dis isense isagate_core
 XPASS  vin gnd gate dis vout isense                                    isagate_pass
-XSS    vin vcore gnd ok pbias ss ready                                 isagate_softstart
+XSS    vin vcore gnd ok pbias ref fb pg ss ready                       isagate_softstart
 XLIM   vin gnd isense lim pbias                                        isagate_limit
-XLAD   vout tap sense gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b          isagate_ladder
+XLAD   vout tap sense pg gnd s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b       isagate_ladder
 
 * wire loads
 CWGATE   gate    gnd 200f
 CWFB     fb      gnd 10f
 CWSENSE  sense   gnd 10f
+CWPG     pg      gnd 10f
 CWIBEA   ibn_ea  gnd 20f
 CWIPEA   ibp_ea  gnd 20f
 CWIBBUF  ibn_buf gnd 20f

@@ -2,7 +2,7 @@
 * isagate_softstart.sp               Soft-start ramp and READY
 * ==============================================================================
 
-.subckt isagate_softstart vin vcore gnd ok pbias ss ready
+.subckt isagate_softstart vin vcore gnd ok pbias ref fb pg ss ready
 
 * ------------------------------------------------------------------------------
 * Ramp
