@@ -49,5 +49,5 @@ CREADY  ready   0 5f
 
 * The operating point can settle with the pass device off and the output
 * floating near its target, so start the solver from the regulated state.
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.vea)={vdd-1.9}
+.include start_state.sp
+XSTATE vout xdut.fb xdut.fb xdut.sense xdut.xreg.gate xdut.vea isagate_regulated_state

@@ -1,32 +1,49 @@
-* loadstep: isagate undershoot on a 1 to 50 mA load step
+* loadstep: isagate undershoot on 1 to 50 mA and 0 to 50 mA load steps
 * ==============================================================================
-* loadstep.sp                        Load step 1 to 50 mA, 1 us edges
+* loadstep.sp                        Load steps to 50 mA, 1 us edges
 * ==============================================================================
+* Each step starts from an operating point solved at its light load, which is
+* the state that the regulator idles in. VOUT must hold still before the step,
+* or the undershoot would rest on a transient that had not settled.
 
 .include $ROOT/benches/isagate_fixture.sp
 
-.param cout = 1u
-.param esr  = 0.05
+.param cout  = 1u
+.param esr   = 0.05
+.param light = 1m
+.param start = 200u
+
+* solver start past the ok delay node's gmin trap
+XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
 
 VIN    vin  0 {vdd}
-* The step comes late, so that the output has settled at 1 mA. The load is
-* then released to nothing, where only the output discharge brings VOUT back.
-ILOAD  vout 0 PWL(0 1m 200u 1m 201u 50m 260u 50m 261u 0)
+* The load is released to nothing after the step, where only the output
+* discharge brings VOUT back.
+ILOAD  vout 0 PWL(0 {light} {start} {light} {start + 1u} 50m {start + 60u} 50m {start + 61u} 0)
 COUT   vout vesr {cout}
 RESR   vesr 0 {esr}
 
 .control
-save vout xdut.xreg.gate
-tran 10n 420u
-meas tran vout_settling find v(vout) at=150u
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
+save vout
+
+* ------------------------------------------------------------------------------
+* Step from 1 mA
+* ------------------------------------------------------------------------------
+* The long step size bound lets the solver cross the idle 200 us quickly. The
+* edges are breakpoints and the truncation error sets the step through them.
+tran 10n 420u 0 200n
+meas tran vout_idle_max max v(vout) from=0 to=199.9u
+meas tran vout_idle_min min v(vout) from=0 to=199.9u
 meas tran vout_before find v(vout) at=199.9u
 meas tran vout_low min v(vout) from=200u to=260u
 meas tran vout_after find v(vout) at=259.9u
 meas tran vout_high max v(vout) from=260u to=420u
+let drift_mv = (vout_idle_max - vout_idle_min)*1000
 let undershoot_mv = (vout_before - vout_low)*1000
 let overshoot_mv = (vout_high - vout_after)*1000
-let settle_drift_mv = (vout_settling - vout_before)*1000
-print undershoot_mv overshoot_mv settle_drift_mv
+print drift_mv undershoot_mv overshoot_mv
 
 * step response for the datasheet plot
 wrdata loadstep.txt v(vout)
@@ -46,6 +63,21 @@ if release_end_error_pct < 1
 else
   echo VOUT ends outside 1.8 V +/- 1% after the release
 end
+
+* ------------------------------------------------------------------------------
+* Step from no load
+* ------------------------------------------------------------------------------
+alterparam light = 0
+alterparam start = 20u
+reset
+tran 10n 60u 0 200n
+meas tran noload_idle_max max v(vout) from=0 to=19.9u
+meas tran noload_idle_min min v(vout) from=0 to=19.9u
+meas tran noload_before find v(vout) at=19.9u
+meas tran noload_low min v(vout) from=20u to=60u
+let drift_noload_mv = (noload_idle_max - noload_idle_min)*1000
+let undershoot_noload_mv = (noload_before - noload_low)*1000
+print drift_noload_mv undershoot_noload_mv
 .endc
 
 .end

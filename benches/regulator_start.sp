@@ -4,15 +4,7 @@
 * Included by the testbenches that solve the regulator (instance XREG, with
 * tap and fb as separate nets) from an operating point and no power-up.
 
-* near the regulated state
-.nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(xreg.gate)={vdd-1.0} v(vea)={vdd-1.9}
+.include start_state.sp
 
-* The bias's ok delay node is pulled up by only 20 nA, so gmin stepping holds
-* it low, with ok and the whole regulator off, until gmin falls below a few
-* nS. The regulator then has to jump from off to regulating in one step, and
-* at 50 to 200 uA at ss_cold that step failed. This resistor lets the node
-* follow its pull-up's source through the stepping. Both ends sit at VIN at
-* the operating point, so it carries no current there. It must stay out of
-* any run with a power-up, where it would shorten the ok delay.
-RDELAY xreg.xbias.guard xreg.xbias.ready 1meg
+XSTATE   vout fb tap sense xreg.gate vea isagate_regulated_state
+XOKSTART xreg.xbias.guard xreg.xbias.ready isagate_ok_start

@@ -1,0 +1,22 @@
+* ==============================================================================
+* start_state.sp                     Regulated-state start of the solver
+* ==============================================================================
+* Each testbench places these with its own node names, so that the same lines
+* serve the regulator alone and the whole macro.
+
+* near the regulated state
+.subckt isagate_regulated_state vout fb tap sense gate vea
+.nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
+.nodeset v(gate)={vdd-1.0} v(vea)={vdd-1.9}
+.ends isagate_regulated_state
+
+* The bias's ok delay node is pulled up by only 20 nA, so gmin stepping holds
+* it low, with ok and the whole regulator off, until gmin falls below a few
+* nS. The regulator then has to jump from off to regulating in one step, and
+* at 50 to 200 uA at ss_cold that step failed. This resistor lets the node
+* follow its pull-up's source through the stepping. Both ends sit at VIN at
+* the operating point, so it carries no current there. It must stay out of
+* any run with a power-up, where it would shorten the ok delay.
+.subckt isagate_ok_start guard ready
+RDELAY guard ready 1meg
+.ends isagate_ok_start
