@@ -39,6 +39,7 @@ SHORT_STOP = 45e-6
 SHORT_HELD = 10e-6
 LIMIT_SUPPLIES = (3.0, 5.5)
 LIMIT_VOUT = 0.9 * VOUT_NOMINAL
+GOOD_LOW = 1.4
 
 LEVELS = ("isagate_regulator.sp", "isagate_top.sp")
 
@@ -344,6 +345,54 @@ dc VSD 0.01 {vdd - 1.0:.2f} 0.01
 wrdata pass_vsd.txt i(VSD)
 dc VCODE 0.5 {CODES - 0.5} 1
 wrdata ladder.txt v(fb) v(sense) v(top) i(VLAD)
+.endc
+.end
+"""
+
+
+def good_deck(root, header, netlist, vdd, vcore):
+    """The bias, ladder and soft-start with VOUT a source, swept down and up
+    through the power-good band. ss and ok start where a power-up leaves
+    them, so only the power-good holds READY."""
+    switches = []
+    for bit in range(5):
+        switches.append(f"BS{bit}  s{bit}  0 V = {code_bit(bit, vdd)}")
+        switches.append(f"BSB{bit} s{bit}b 0 V = {vdd} - v(s{bit})")
+    switches = "\n".join(switches)
+    return f"""* model extraction: power-good thresholds
+.include {header}
+.include {netlist}
+
+VIN    vin    0 {{vdd}}
+VCORE  vcore  0 {vcore}
+VREF   vref_s 0 {VREF}
+RREF   vref_s ref 10k
+VCODE  code   0 {NOMINAL_CODE + 0.5}
+{switches}
+VGOOD  out    0 {VOUT_NOMINAL}
+
+XBIAS  vin 0 ibn_ea ibp_ea ibn_buf ibp_buf ibn_cmp ok pbias isagate_bias
+XLAD   out fb sense pg 0 s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b isagate_ladder
+XSS    vin vcore 0 ok pbias ref fb pg ss ready isagate_softstart
+XDEA   ibn_ea  ibn_ea  vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDEB   ibn_buf ibn_buf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDPA   ibp_ea  ibp_ea  0   0   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDPB   ibp_buf ibp_buf 0   0   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDC    ibn_cmp ibn_cmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CREADY ready   0 5f
+
+.nodeset v(ok)={{vdd}} v(ss)={{vdd}}
+.include {root / 'benches' / 'start_state.sp'}
+XOKSTART xbias.guard xbias.ready isagate_ok_start
+.include {root / 'benches' / 'sweep_hold.sp'}
+
+.control
+optran 1 1 1 0 1u 0
+set wr_singlescale
+dc VGOOD {VOUT_NOMINAL} {GOOD_LOW} -0.002
+wrdata good_fall.txt v(ready)
+dc VGOOD {GOOD_LOW} {VOUT_NOMINAL} 0.002
+wrdata good_rise.txt v(ready)
 .endc
 .end
 """
@@ -945,6 +994,42 @@ def softstart(table, fb_ratio):
     }
 
 
+def good_thresholds(fall, rise, vcore):
+    """VOUT at which READY falls on the downward sweep and rises on the upward
+    one, each table holding VOUT and READY. READY is read at half VCORE."""
+    def crossing(table, falling):
+        vout, share = table[:, 0], table[:, 1] / vcore
+        direction = -1 if falling else 1
+        if np.any(direction * np.diff(vout) <= 0):
+            raise ExtractError("power-good sweep: VOUT does not run the expected way")
+        state = share >= 0.5
+        if state[0] != falling or state[-1] == falling:
+            raise ExtractError("power-good sweep: READY does not change over the sweep")
+        index = int(np.nonzero(state != state[0])[0][0])
+        x0, x1, y0, y1 = vout[index - 1], vout[index], share[index - 1], share[index]
+        return float(x0 + (0.5 - y0) * (x1 - x0) / (y1 - y0))
+
+    low, high = crossing(fall, True), crossing(rise, False)
+    if high < low:
+        raise ExtractError(f"power-good: rises at {high:g} V, below its fall at {low:g} V")
+    return {"GOOD_FALL": low, "GOOD_RISE": high}
+
+
+def standing_current(values, ladder_resistance):
+    """VIN current less load and ladder at no load, and the part of it that
+    grows with the pass current, from the light and heavy operating points."""
+    standing, passing = {}, {}
+    for label, load in (("light", LIGHT), ("heavy", HEAVY)):
+        ladder = values[f"{label}_vout"] / ladder_resistance
+        standing[label] = values[f"{label}_supply"] - load - ladder
+        passing[label] = load + ladder
+    share = (standing["heavy"] - standing["light"]) / (passing["heavy"] - passing["light"])
+    quiescent = standing["light"] - share * passing["light"]
+    if quiescent <= 0:
+        raise ExtractError(f"standing current of {quiescent:g} A at no load")
+    return {"QUIESCENT_CURRENT": quiescent, "FOLLOWER_LOAD_SHARE": share}
+
+
 def limit_points(values):
     """The model's current limit from the pass current with VOUT held 10% low
     and shorted, at both ends of the supply."""
@@ -1063,8 +1148,8 @@ def extract(workdir, values, vdd):
         "OUTPUT_ESR": ESR,
         "LADDER_RESISTANCE": ladder_resistance,
         "SENSE_RATIO": sense_ratio,
-        "QUIESCENT_CURRENT": values["light_supply"] - LIGHT - values["light_vout"] / ladder_resistance,
     })
+    parameters.update(standing_current(values, ladder_resistance))
     notes["ea_rest_spread"] = abs(rests[0] - rests[1])
     notes["follower_shift_spread"] = abs(shifts[0] - shifts[1])
 
@@ -1201,6 +1286,9 @@ def main():
         output = run_ngspice(workdir, "blocks", blocks_deck(root, header, netlist, vdd, vcore))
         values = parse_values(output, block_names())
         parameters, ratios, notes = extract(workdir, values, vdd)
+        run_ngspice(workdir, "good", good_deck(root, header, netlist, vdd, vcore))
+        parameters.update(good_thresholds(read_table(workdir / "good_fall.txt", 2),
+                                          read_table(workdir / "good_rise.txt", 2), vcore))
 
         # ok's delay and READY's level come from the power-up, where the bias
         # starts as it does on the chip and ss rises as it does there
@@ -1226,6 +1314,10 @@ def main():
         result["softstart_current_na"] = parameters["SOFTSTART_CURRENT"] * 1e9
         result["softstart_capacitance_pf"] = parameters["SOFTSTART_CAPACITANCE"] * 1e12
         result["ready_level_v"] = parameters["READY_LEVEL"]
+        result["good_rise_v"] = parameters["GOOD_RISE"]
+        result["good_fall_v"] = parameters["GOOD_FALL"]
+        result["standing_ua"] = parameters["QUIESCENT_CURRENT"] * 1e6
+        result["follower_load_share_ppm"] = parameters["FOLLOWER_LOAD_SHARE"] * 1e6
         for supply in LIMIT_SUPPLIES:
             for label in ("regulation", "short"):
                 name = f"limit_{label}_{supply_label(supply)}"

@@ -75,6 +75,8 @@ module isagate_model #(
     parameter real   SOFTSTART_CAPACITANCE   = 4.78e-12,   // F, at ss halfway up the ramp, test current AC
     parameter real   SOFTSTART_HEADROOM      = 30e-6,      // V, vin - ss at rest, operating point
     parameter real   READY_LEVEL             = 2.04,       // V, ss at which READY rises, power-up transient
+    parameter real   GOOD_RISE               = 1.628,      // V, VOUT at which the power-good rises, DC sweep
+    parameter real   GOOD_FALL               = 1.587,      // V, VOUT at which the power-good falls, DC sweep
 
     // -------------------------------------------------------------------------
     // Current limit, VOUT held through 50 mOhm (model bench)
@@ -90,7 +92,8 @@ module isagate_model #(
     // -------------------------------------------------------------------------
     // Supply current
     // -------------------------------------------------------------------------
-    parameter real   QUIESCENT_CURRENT       = 54.0e-6,    // A, VIN current less load and ladder at 1 mA (model bench)
+    parameter real   QUIESCENT_CURRENT       = 54.0e-6,    // A, VIN current less load and ladder at no load (model bench)
+    parameter real   FOLLOWER_LOAD_SHARE     = 0.0,        // follower current per ampere of pass current (model bench)
     parameter real   COMPARATOR_CURRENT      = 6.2e-6      // A, comparator while enabled, comparator testbench at tt
 ) (
     input  real        vin,
@@ -127,6 +130,7 @@ module isagate_model #(
     real tap_ratio [CODES];
     real supply_time;         // since VIN last passed OK_SUPPLY
     logic ok;
+    logic good;               // power-good, VOUT inside its band
     real ss;
     real reference;           // the lower of vref and ss
 
@@ -299,7 +303,8 @@ module isagate_model #(
             gate        = follower_target(vea);
             if (gate > vin) gate = vin;
         end
-        ready     = ok && ss >= READY_LEVEL;
+        good      = vcap >= GOOD_RISE;
+        ready     = ok && good && ss >= READY_LEVEL;
         gate_rate = 0.0;
         lead_1    = vea - vin;
         lead_2    = vea - vin;
@@ -307,7 +312,7 @@ module isagate_model #(
         fb        = fb_ratio(code) * vout;
         sense     = SENSE_RATIO * vout;
         pass_current = pass_current_at(vin - gate, vout);
-        iq        = QUIESCENT_CURRENT + pass_current - iload;
+        iq        = QUIESCENT_CURRENT + (1.0 + FOLLOWER_LOAD_SHARE) * pass_current - iload;
     endtask
 
     // -------------------------------------------------------------------------
@@ -322,12 +327,17 @@ module isagate_model #(
         code = $isunknown(trim) ? NOMINAL : trim;
         fb   = fb_ratio(code) * vout;
 
-        // supply monitor, then ss charged from ok and emptied while it is low
+        // supply monitor, then ss charged from ok. While ok is low ss takes
+        // fb's level, so a restart ramps on from where the output stands.
         supply_time = (vin < OK_SUPPLY) ? 0.0 : supply_time + STEP_S;
         ok = supply_time >= OK_DELAY;
-        if (!ok) ss = 0.0;
+        if (!ok) ss = fb;
         else if (ss < vin - SOFTSTART_HEADROOM) ss = ss + STEP_S * SOFTSTART_CURRENT / SOFTSTART_CAPACITANCE;
-        ready     = ok && ss >= READY_LEVEL;
+
+        // power-good with its hysteresis
+        if (vout >= GOOD_RISE) good = 1'b1;
+        else if (vout < GOOD_FALL) good = 1'b0;
+        ready     = ok && good && ss >= READY_LEVEL;
         reference = (ss < vref) ? ss : vref;
 
         // EA input behind the folding pole, then its output node, each an
@@ -388,7 +398,7 @@ module isagate_model #(
         vout  = vcap + OUTPUT_ESR * cap_current;
         sense = SENSE_RATIO * vout;
         iq    = QUIESCENT_CURRENT + (cmp_en === 1'b1 ? COMPARATOR_CURRENT : 0.0)
-                + pass_current - iload;
+                + (1.0 + FOLLOWER_LOAD_SHARE) * pass_current - iload;
     endtask
 
     // Inputs given by a testbench's own initial blocks arrive in any order at

@@ -426,3 +426,77 @@ def test_model_clips_a_short_at_its_limit(tmp_path):
     expected = into_short / (1 - 0.05 / 1.62 * (regulation - into_short))
     assert current == pytest.approx(expected, rel=1e-4)
     assert model.power_up(*power)["rise"] > 0
+
+
+# ------------------------------------------------------------------------------
+# Power-good thresholds and standing current
+# ------------------------------------------------------------------------------
+def good_sweep(start, stop, threshold, vcore=1.8):
+    vout = np.linspace(start, stop, 201)
+    ready = np.where(vout >= threshold, vcore, 0.0)
+    return np.column_stack([vout, ready])
+
+
+def test_good_thresholds_known_answer():
+    fall = good_sweep(1.8, 1.4, 1.59)
+    rise = good_sweep(1.4, 1.8, 1.63)
+    good = model.good_thresholds(fall, rise, 1.8)
+    assert good["GOOD_FALL"] == pytest.approx(1.59, abs=0.002)
+    assert good["GOOD_RISE"] == pytest.approx(1.63, abs=0.002)
+
+
+def test_good_thresholds_each_from_its_own_sweep():
+    fall = good_sweep(1.8, 1.4, 1.55)
+    rise = good_sweep(1.4, 1.8, 1.70)
+    good = model.good_thresholds(fall, rise, 1.8)
+    assert good["GOOD_FALL"] < 1.56 < 1.69 < good["GOOD_RISE"]
+
+
+def test_good_thresholds_with_swapped_sweeps_are_refused():
+    fall = good_sweep(1.8, 1.4, 1.59)
+    rise = good_sweep(1.4, 1.8, 1.63)
+    with pytest.raises(model.ExtractError, match="expected way"):
+        model.good_thresholds(rise, fall, 1.8)
+
+
+def test_good_thresholds_of_a_ready_that_never_falls_are_refused():
+    fall = good_sweep(1.8, 1.4, 1.3)
+    rise = good_sweep(1.4, 1.8, 1.63)
+    with pytest.raises(model.ExtractError, match="does not change"):
+        model.good_thresholds(fall, rise, 1.8)
+
+
+def test_good_rising_below_its_fall_is_refused():
+    fall = good_sweep(1.8, 1.4, 1.63)
+    rise = good_sweep(1.4, 1.8, 1.59)
+    with pytest.raises(model.ExtractError, match="below its fall"):
+        model.good_thresholds(fall, rise, 1.8)
+
+
+def standing_values(light_extra, heavy_extra):
+    # 360 kOhm ladder, 1.8 V out, standing currents given apart from load and ladder
+    ladder = 1.8 / 360e3
+    return {"light_vout": 1.8, "heavy_vout": 1.8,
+            "light_supply": model.LIGHT + ladder + light_extra,
+            "heavy_supply": model.HEAVY + ladder + heavy_extra}
+
+
+def test_standing_current_known_answer():
+    # 30 uA at no load and 400 ppm of the pass current on top
+    ladder = 1.8 / 360e3
+    light = 30e-6 + 400e-6 * (model.LIGHT + ladder)
+    heavy = 30e-6 + 400e-6 * (model.HEAVY + ladder)
+    result = model.standing_current(standing_values(light, heavy), 360e3)
+    assert result["QUIESCENT_CURRENT"] == pytest.approx(30e-6, rel=1e-6)
+    assert result["FOLLOWER_LOAD_SHARE"] == pytest.approx(400e-6, rel=1e-6)
+
+
+def test_standing_current_of_a_flat_follower():
+    result = model.standing_current(standing_values(40e-6, 40e-6), 360e3)
+    assert result["QUIESCENT_CURRENT"] == pytest.approx(40e-6)
+    assert result["FOLLOWER_LOAD_SHARE"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_standing_current_below_zero_is_refused():
+    with pytest.raises(model.ExtractError, match="standing current"):
+        model.standing_current(standing_values(-1e-6, 20e-6), 360e3)
