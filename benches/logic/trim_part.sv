@@ -119,18 +119,32 @@ module trim_part #(
         return 1'b1;
     endfunction
 
+    // A part whose output at the reset code stays below the power-good band
+    // never raises READY, so its search waits at that code and never enables
+    // the comparator. Such a part lies beyond the trim range and is rejected
+    // at test by its missing done.
+    localparam int RESET_CODE = 16;
+
+    function automatic bit held_off();
+        return chip.model.settled_vout_at(RESET_CODE, iload) < chip.model.GOOD_RISE;
+    endfunction
+
     int searches = 0;
     always @(posedge busy) searches++;
 
     // Check after a search
     task automatic check(input string name, input int starts, output bit pass);
         int expected;
-        expected = expected_code();
-        pass = monotonic() && done === 1'b1 && busy === 1'b0 && cmp_en === 1'b0
-               && trim === 5'(expected) && searches == starts && !enabled_unready;
-        $display("%-4s  %-22s  error %+8.5f  offset %+7.4f mV  margin %7.4f mV  expected %2d  final %2d  done %b  busy %b  cmp_en %b  searches %0d  monotonic %b  enabled unready %b",
+        expected = held_off() ? RESET_CODE : expected_code();
+        if (held_off() && !IGNORE_READY)
+            pass = done === 1'b0 && cmp_en === 1'b0 && trim === 5'(RESET_CODE)
+                   && searches == starts && !enabled_unready;
+        else
+            pass = monotonic() && done === 1'b1 && busy === 1'b0 && cmp_en === 1'b0
+                   && trim === 5'(expected) && searches == starts && !enabled_unready;
+        $display("%-4s  %-22s  error %+8.5f  offset %+7.4f mV  margin %7.4f mV  expected %2d  final %2d  done %b  busy %b  cmp_en %b  searches %0d  monotonic %b  enabled unready %b  held %b",
                  pass ? "pass" : "FAIL", name, ERROR, 1e3 * chip.model.COMPARATOR_OFFSET, 1e3 * margin(),
-                 expected, trim, done, busy, cmp_en, searches, monotonic(), enabled_unready);
+                 expected, trim, done, busy, cmp_en, searches, monotonic(), enabled_unready, held_off());
     endtask
 
 endmodule
