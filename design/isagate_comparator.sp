@@ -5,14 +5,28 @@
 .subckt isagate_comparator vin vcore gnd inp inm clk clkb en enb ib out
 
 * ------------------------------------------------------------------------------
-* Bias mirror
+* Bias and enable
 * ------------------------------------------------------------------------------
-* The preamplifier stays biased while the comparator is disabled. Its 70/20 um
-* pair holds about 1 pC of channel charge, and building it at each enable
-* pulled the sense tap, which is the feedback tap at code 16, up by 70 mV. The
-* regulator then dropped 75 mV. Only the second stage and the latch are gated.
-xmbd  ib   ib   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ takes ib
-xmt   tail ib   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6   l=4  nf=3  ad=1.74 as=1.74 pd=13.7  ps=13.7  $ three times ib
+* Every current source of the comparator sits on vsw, so CMP_EN low cuts them
+* all, the diode on ib included, and the bias cell's output then rests at gnd.
+xsw   vsw  enb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ a few mV at the 7 uA of ff_hot
+xmbd  ib   ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ takes ib
+xmt   tail ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6   l=4  nf=3  ad=1.74 as=1.74 pd=13.7  ps=13.7  $ three times ib
+
+* Input hold
+* The 70/20 um pair builds about 1 pC of channel charge from its gates when
+* its tail starts, and a gate on the sense tap then drew that charge from the
+* feedback tap (75 mV at VOUT). The gates therefore stay parked on inm until
+* hold has charged to one NMOS threshold, a few us after the enable, and the
+* latch takes no enable before then. The charge current follows ib, as the
+* first stage's own settling does.
+xmhc  hold ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ about 50 nA at tt
+xch   hold gnd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                       $ 0.2 pF
+xmhr  hold enb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ empties xch within ns of the disable
+xmh1p gob  hold vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ weak, trip point near one NMOS threshold
+xmh1n gob  hold gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum
+xmh2p go   gob  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum inverter
+xmh2n go   gob  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum inverter
 
 * ------------------------------------------------------------------------------
 * Preamplifier
@@ -21,14 +35,14 @@ xmia  om   gp   tail tail sky130_fd_pr__pfet_g5v0d10v5 w=70  l=20 nf=4  ad=10.2 
 xmib  op   inm  tail tail sky130_fd_pr__pfet_g5v0d10v5 w=70  l=20 nf=4  ad=10.2 as=10.2 pd=75.2  ps=75.2  $ copy of xmia
 
 * Input select
-* While disabled the pair sees inm on both gates, so the sense tap carries no
+* While held the pair sees inm on both gates, so the sense tap carries no
 * pair gate. At power-up that gate made the tap lag VOUT and added 45 mV to
-* the overshoot. At enable only the difference between sense and inm moves
-* charge onto the tap.
-xsin  inp  en   gp   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum pass gate, no DC current
-xsip  inp  enb  gp   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half
-xstn  inm  enb  gp   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks the gate on inm
-xstp  inm  en   gp   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half
+* the overshoot. Once go rises only the difference between sense and inm
+* moves charge onto the tap.
+xsin  inp  go   gp   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum pass gate, no DC current
+xsip  inp  gob  gp   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half
+xstn  inm  gob  gp   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks the gate on inm
+xstp  inm  go   gp   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half
 
 * Kickback reaches op and om through the second stage, and would otherwise
 * drag tail and both inputs with it, since the tail current source holds
@@ -53,8 +67,7 @@ xrcm  om   cm   gnd       sky130_fd_pr__res_high_po w=0.35 l=1000               
 * ------------------------------------------------------------------------------
 * Its fixed tail keeps the latch's kickback away from op and om, and so from
 * the inputs. Its own offset is divided by the gain of the first stage.
-xmt2  tail2s ib  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ copy of ib
-xmt2s tail2 enb tail2s vin sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ cuts the second stage while disabled
+xmt2  tail2 ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ copy of ib
 xm2a  bm   op   tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=5.8  as=5.8  pd=41.2  ps=41.2   $ sigma(Vos) 1.9 mV, 0.1 mV at the input
 xm2b  bp   om   tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=5.8  as=5.8  pd=41.2  ps=41.2   $ copy of xm2a
 xctl2 tail2 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                      $ 0.5 pF, holds tail2 in the same way
@@ -70,11 +83,10 @@ xcbp  bp   gnd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                            
 * ------------------------------------------------------------------------------
 * Latch enable
 * ------------------------------------------------------------------------------
-* The latch takes en only while clk is low. An enable that rises while clk is
-* high would otherwise start a decision at once, from a preamplifier that is
-* not biased yet, and move out between two edges.
-xtg1n enm  clkb en   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ en passes while clk is low, minimum size
-xtg1p enm  clk  en   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half of the pass gate
+* The latch takes go only while clk is low. A go that rises while clk is high
+* would otherwise start a decision at once and move out between two edges.
+xtg1n enm  clkb go   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ go passes while clk is low, minimum size
+xtg1p enm  clk  go   vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ PMOS half of the pass gate
 xie1p enmb enm  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum inverter
 xie1n enmb enm  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum inverter
 xie2p enl  enmb vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ drives xmen and the feedback pass gate
@@ -122,9 +134,9 @@ xsb2  decb dec  sb   vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58 
 xsb3  decb s1   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ copy of xsa3
 xsb4  decb dec  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ copy of xsa4
 
-* Cleared while disabled, so out rests low and the latch never powers up
+* Cleared while held, so out rests low and the latch never powers up
 * balanced, where both NOR gates would draw a few hundred uA.
-xsr   dec  enb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ beats the series PMOS pair of xsa1 and xsa2
+xsr   dec  gob  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ beats the series PMOS pair of xsa1 and xsa2
 
 * ------------------------------------------------------------------------------
 * Output to VCORE
@@ -135,7 +147,10 @@ xmon  out  decb gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cwtl2s tail2s gnd 1f
+cwvsw  vsw  gnd 5f
+cwhold hold gnd 2f
+cwgob  gob  gnd 3f
+cwgo   go   gnd 3f
 cwtail tail gnd 5f
 cwgp   gp   gnd 2f
 cwop   op   gnd 5f
