@@ -55,8 +55,8 @@ cwib   ib     0 5f
 * it steps every 5 us, 50 ns after a clock edge, through +50, -0.5, +0.5, -50,
 * +0.5, -0.5, +50, -2.4, +2.4, -50, +2.4, -2.4 mV, so every small step follows
 * a large or small one of the other sign. It is +0.5 mV while disabled and
-* through the second wake-up and its input hold, -1.5 mV from 101.55 us, and
-* ramps from 104.55 us to +1.5 mV at 164.55 us for the offset.
+* through the second wake-up and its input hold, -1.5 mV from 106.55 us, and
+* ramps from 109.55 us to +1.5 mV at 169.55 us for the offset.
 vdiff  diff 0 pwl(
 + 0       -0.5m   22.55u  -0.5m   22.56u  50m     27.55u  50m
 + 27.56u  -0.5m   32.55u  -0.5m   32.56u  0.5m    37.55u  0.5m
@@ -64,8 +64,8 @@ vdiff  diff 0 pwl(
 + 47.56u  -0.5m   52.55u  -0.5m   52.56u  50m     57.55u  50m
 + 57.56u  -2.4m   62.55u  -2.4m   62.56u  2.4m    67.55u  2.4m
 + 67.56u  -50m    72.55u  -50m    72.56u  2.4m    77.55u  2.4m
-+ 77.56u  -2.4m   82.55u  -2.4m   82.56u  0.5m    101.55u 0.5m
-+ 101.56u -1.5m   104.55u -1.5m   164.55u 1.5m)
++ 77.56u  -2.4m   82.55u  -2.4m   82.56u  0.5m    106.55u 0.5m
++ 106.56u -1.5m   109.55u -1.5m   169.55u 1.5m)
 
 * Sense tap of the ladder and tester target, about the common mode
 bsrcp  srcp 0 v = {vcm} + 0.5*v(diff)
@@ -86,7 +86,7 @@ cout   out 0 5f
 * ------------------------------------------------------------------------------
 .control
 save out inp inm srcp srcm diff clk_core vcore vin i(vidd) i(vicore) xdut.go
-tran 1n 165u 0 10n
+tran 1n 170u 0 10n
 
 let vc        = v(vcore)[0]
 let high      = 0.9 * vc
@@ -195,7 +195,7 @@ end
 * Input hold after each enable, to the rise of go
 let go_mid = 0.5 * v(vin)[0]
 meas tran t_go when v(xdut.go)=$&go_mid rise=1 from=2.55u to=22u
-meas tran t_go_short when v(xdut.go)=$&go_mid rise=1 from=88.55u to=100u
+meas tran t_go_short when v(xdut.go)=$&go_mid rise=1 from=88.55u to=105u
 let hold_us       = (t_go - 2.55e-6) * 1e6
 let hold_short_us = (t_go_short - 88.55e-6) * 1e6
 
@@ -207,18 +207,18 @@ end
 
 * Wake-up after 6 us off. Every decision from the first edge that comes
 * 1 us or more after the hold must be right.
-meas tran t_wake when v(out)=$&high rise=1 from=88.55u to=101.5u
+meas tran t_wake when v(out)=$&high rise=1 from=88.55u to=106.5u
 let wake_short_us = (t_wake - 88.55e-6) * 1e6
 let t_first = 0.5e-6 + ceil((t_go_short + 1e-6 - 0.5e-6) * 1e6) * 1e-6
 let t_first_valid = t_first + 200e-9
-meas tran wake_min min v(out) from=$&t_first_valid to=101.49u
+meas tran wake_min min v(out) from=$&t_first_valid to=106.49u
 if wake_min < high
   let decision_errors = decision_errors + 1
   echo "wrong decision after the short wake-up"
 end
 
 * Offset, from the edge at which the ramp first turns out high
-meas tran ramp_low find v(out) at=104.7u
+meas tran ramp_low find v(out) at=109.7u
 if ramp_low > low
   let decision_errors = decision_errors + 1
   echo "wrong decision at the start of the offset ramp"
@@ -226,11 +226,11 @@ end
 * A ramp that never turns out high counts as a wrong decision, and the
 * offset is then taken at the end of the ramp.
 let t_trip = 0
-meas tran t_trip when v(out)=$&mid rise=1 from=104.7u to=165u
+meas tran t_trip when v(out)=$&mid rise=1 from=109.7u to=170u
 if t_trip = 0
   let decision_errors = decision_errors + 1
   echo "no decision turned high on the offset ramp"
-  let t_trip = 164.6e-6
+  let t_trip = 169.6e-6
 end
 let t_trip_edge = 0.5e-6 + floor((t_trip - 0.5e-6) * 1e6) * 1e-6
 let t_sample    = t_trip_edge - 2e-9

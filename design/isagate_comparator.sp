@@ -9,6 +9,7 @@
 * ------------------------------------------------------------------------------
 * Every current source of the comparator sits on vsw, so CMP_EN low cuts them
 * all, the diode on ib included, and the bias cell's output then rests at gnd.
+* Only enb is used inside. en stays a port, so the interface is unchanged.
 xsw   vsw  enb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ a few mV at the 7 uA of ff_hot
 xmbd  ib   ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ takes ib
 xmt   tail ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6   l=4  nf=3  ad=1.74 as=1.74 pd=13.7  ps=13.7  $ three times ib
@@ -17,11 +18,12 @@ xmt   tail ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6   l=4  nf=3  ad=1.74 
 * The 70/20 um pair builds about 1 pC of channel charge from its gates when
 * its tail starts, and a gate on the sense tap then drew that charge from the
 * feedback tap (75 mV at VOUT). The gates therefore stay parked on inm until
-* hold has charged to one NMOS threshold, a few us after the enable, and the
-* latch takes no enable before then. The charge current follows ib, as the
-* first stage's own settling does.
+* hold has charged to one NMOS threshold, about 8 us after the enable at tt,
+* and the latch takes no enable before then. With half that hold the tail was
+* still settling, the parked gate sat 28 mV off inm, and VOUT moved 2.2 mV.
+* The charge current follows ib, as the first stage's own settling does.
 xmhc  hold ib   vsw  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ about 50 nA at tt
-xch   hold gnd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                       $ 0.2 pF
+xch   hold gnd  sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                       $ 0.4 pF
 xmhr  hold enb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ empties xch within ns of the disable
 xmh1p gob  hold vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ weak, trip point near one NMOS threshold
 xmh1n gob  hold gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum
