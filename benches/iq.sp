@@ -12,7 +12,12 @@ VIN    vin 0 {vdd}
 COUT   vout vesr 1u
 RESR   vesr 0 0.05
 
+* solver start past the ok delay node's gmin trap
+XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
+
 .control
+* A failed operating point stops the run instead of falling back to a transient.
+optran 1 1 1 0 1u 0
 save vin vout i(VIN)
 tran 50n 100u
 meas tran iq_supply avg i(VIN) from=60u to=100u

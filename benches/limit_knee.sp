@@ -13,6 +13,9 @@ VGLOAD gload 0 0
 BLOAD  vout  0 I = v(vout)*v(gload)
 COUT   vout  0 1u
 
+* solver start past the ok delay node's gmin trap
+XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
+
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0

@@ -46,9 +46,10 @@ XDC    ibn_cmp ibn_cmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1
 CREADY ready   0 5f
 
 * The operating point starts from the state after a power-up: ok high and ss
-* at VIN. The ok delay node's resistor follows the regulator start include.
+* at VIN.
 .nodeset v(ok)={vdd} v(ss)={vdd}
-RDELAY xbias.guard xbias.ready 1meg
+.include $ROOT/benches/start_state.sp
+XOKSTART xbias.guard xbias.ready isagate_ok_start
 
 .control
 optran 1 1 1 0 1u 0

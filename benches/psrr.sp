@@ -12,6 +12,9 @@ ILOAD  vout 0 50m
 COUT   vout vesr {cout}
 RESR   vesr 0 0.05
 
+* solver start past the ok delay node's gmin trap
+XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
+
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
