@@ -138,6 +138,24 @@ meas ac main_cross when loop_mag=1 cross=last
 meas ac main_phase find loop_ph at=main_cross
 let main_pm_onset_deg = 180 + main_phase
 print main_cross main_pm_onset_deg
+
+* ------------------------------------------------------------------------------
+* Limit output against the amplifier's sink, into a short (20 S)
+* ------------------------------------------------------------------------------
+* In the short the amplifier sinks all it can, and the limit holds vea with
+* exactly that current. A sink far larger than the limit's then pulls vea
+* down, so the limit gives its most.
+alter @VGLOAD[dc] = 20
+op
+let ea_sink = i(VINJ)*1e6
+set ea_sink = $&ea_sink
+alter @IINJ[dc] = -300u
+op
+let ea_sink_ua = $ea_sink
+let limit_max_ua = i(VINJ)*1e6
+alter @IINJ[dc] = 0
+let limit_over_sink = limit_max_ua/ea_sink_ua
+print ea_sink_ua limit_max_ua limit_over_sink
 .endc
 
 .end

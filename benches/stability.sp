@@ -4,7 +4,9 @@
 * ==============================================================================
 * The loop is broken between the ladder's selected tap and the amplifier input.
 * The amplifier input is a gate, so series voltage injection gives the return
-* ratio directly: T = -v(tap)/v(fb).
+* ratio directly: T = -v(tap)/v(fb). A second run drives a current into vea,
+* and with the amplifier's transfer from the first it gives the impedance at
+* vea with fb held, whose pole is the amplifier-output pole.
 
 .include $ROOT/design/isagate_core.sp
 .include $ROOT/design/isagate_regulator.sp
@@ -43,9 +45,16 @@ CREADY  ready   0 5f
 XREG   vin 0 vout vref vcore ready tap fb vea vea sense ibn_cmp s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b
 +      isagate_regulator
 VINJ   fb tap DC 0 AC 1
+IPRB   0  vea DC 0 AC 0
 
 * start the solver near the regulated state
 .include $ROOT/benches/regulator_start.sp
+
+* The follower's pull-up flag is a weak node. Gmin stepping pulled it low, so
+* the pull-up held the gate at VIN and the discharge emptied VOUT, and the
+* operating point failed at 20 mA at ss_cold. The name is the schematic's,
+* and ngspice ignores a nodeset on a net that a netlist lacks.
+.nodeset v(xreg.xcore.xbuf.flag)={vdd}
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.
@@ -78,13 +87,10 @@ let gate_3db = gate_dc/sqrt(2)
 meas ac gate_pole when gate_gain=gate_3db fall=1
 let gate_pole_ratio = gate_pole/crossover
 
-* amplifier output pole, above the lead-lag sections
+* amplifier gain
 let ea_gain = mag(v(vea)/v(fb))
 meas ac ea_gain_dc find ea_gain at=1
-meas ac ea_gain_1meg find ea_gain at=1Meg
 meas ac ea_gain_cross find ea_gain at=crossover
-let ea_3db = ea_gain_1meg/sqrt(2)
-meas ac ea_pole when ea_gain=ea_3db fall=last
 
 * feedback node lag at the crossover
 let fb_phase = 180/pi*cph(v(tap)/v(vout))
@@ -95,6 +101,28 @@ print pm_min_deg gate_pole_ratio crossover ea_gain_cross
 * loop gain for the datasheet plot
 let loop_db = db(loop)
 wrdata loop.txt loop_db loop_ph
+
+* ------------------------------------------------------------------------------
+* Amplifier-output pole
+* ------------------------------------------------------------------------------
+* With the current injected, v(vea) = Z + H*v(fb), where H = v(vea)/v(fb) of
+* the first run, so Z is the impedance at vea with fb held. Its phase passes
+* -45 degrees at the pole of the resistance and capacitance at vea, and R and
+* C are read there. The lead-lag lag stays well short of 45 degrees, so the
+* last falling crossing is that pole.
+let ea_transfer = v(vea)/v(fb)
+alter @VINJ[acmag] = 0
+alter @IPRB[acmag] = 1
+ac dec 40 1 1G
+let vea_z = v(vea) - ac1.ea_transfer*v(fb)
+let vea_z_ph = 180/pi*cph(vea_z)
+meas ac ea_pole when vea_z_ph=-45 fall=last
+let vea_g_all = real(1/vea_z)
+meas ac vea_g find vea_g_all at=ea_pole
+let ea_pole_ratio = ea_pole/ac1.crossover
+let vea_r_kohm = 1e-3/vea_g
+let vea_c_ff = vea_g/(2*pi*ea_pole)*1e15
+print ea_pole_ratio vea_r_kohm vea_c_ff
 .endc
 
 .end
