@@ -194,14 +194,14 @@ proc lay_bar {name stripes y {x1 ""} {x2 ""}} {
 
 # Port labels take the core's net names where the core renames them, and
 # are kept so that the core can label its own ports over them.
-proc lay_label {name x1 y1 x2 y2} {
+proc lay_label {name x1 y1 x2 y2 {layer metal2}} {
     global lay_names lay_ports
     if {[info exists lay_names($name)]} {
         set name $lay_names($name)
     }
-    lay_rect metal2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    set lay_ports($name) [list $x1 $y1 $x2 $y2]
+    lay_rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    set lay_ports($name) [list $x1 $y1 $x2 $y2 $layer]
 }
 
 proc lay_place {name gen orient x y args} {
@@ -264,8 +264,10 @@ proc lay_cell {cell width height} {
 # Error amplifier
 # ------------------------------------------------------------------------------
 
+# The core mirrors this cell, so its left edge, where out leaves, faces the
+# follower.
 proc draw_isagate_ea {} {
-    set width  158.0
+    set width  162.0
     set height 56.0
     lay_cell isagate_ea $width $height
 
@@ -273,15 +275,19 @@ proc draw_isagate_ea {} {
     # Placement
     # --------------------------------------------------------------------------
 
-    # PMOS row under the vin rail, gates down
+    # PMOS row under the vin rail, gates down. The out riser passes between
+    # XMBO and XMC, so both drains reach it on one short bar.
     set x [lay_row p 1.5 48.6 0.7 {
         XMBP  1   1   1
         XMBO  4   1   1
-        XMTA  4   2   8
+    } 1]
+    set xo [expr {$x - 0.1}]
+    set x [lay_row p [expr {$x + 0.5}] 48.6 0.7 {
+        XMC   4   6   2
+        XMTA  4   2   5
         XMPB  4   2   1
-        XMTB  4   2   8
-        XMA   4   4   3
-        XMC   4   4   2
+        XMTB  4   2   6
+        XMA   4   6   3
         XMSL  1.4 0.5 1
     } 1]
     set pright [expr {$x - 0.7 + 0.525}]
@@ -289,46 +295,64 @@ proc draw_isagate_ea {} {
     lay_rect nwell 0.5 47.11 [expr {$pright + 0.475}] 53.775
     lay_strap 0.83 [expr {$pright + 0.145}] 53.3
 
-    # Input pair, ABBA ABBA centred under XMPB, with the soft-start device
-    # and its balancing copy split around it as DSSD at each end, and a dummy
-    # at each end. Fingers 9-10, 15-18 and 23-24 are XMFB, 11-14 and 19-22
-    # XMRF, 3-6 and 27-30 XMSS, 1-2, 7-8, 25-26 and 31-32 XMDV, so all four
-    # share one centroid.
-    set x [expr {[lay_fx XMPB 0] - (18 * 1.29 + 0.29) / 2.0 - 8 * 1.29}]
-    lay_fet XMPAIR p $x 33.7 10 1 34 1 1
+    # XRA under XMC, next to the out riser, in eight segments. Its ring
+    # shares the row's lower side. Segment lengths here and in the bank are
+    # kept to a 10 nm grid, because the generator centres each array, and a
+    # centre off the 5 nm grid moved the top contacts 5 nm into the ring's
+    # spacing.
+    set pitch 0.83
+    set ax 8.08
+    set atop 46.915
+    set half [expr {(33.53 - 0.16) / 2.0 + 2.16}]
+    set abot [expr {$atop - 2 * $half}]
+    set aright [expr {$ax + 7 * $pitch}]
+    lay_place XRA sky130::sky130_fd_pr__res_high_po_0p35 0 [expr {$ax + 3.5 * $pitch}] \
+        [expr {$atop - $half}] l 33.53 nx 8 guard 0
+    lay_ring n [expr {$ax - 1.105}] [expr {$abot - 0.67}] [expr {$aright + 1.105}] 47.585
+    lay_rect nwell [expr {$ax - 1.58}] [expr {$abot - 1.145}] [expr {$aright + 1.58}] 47.2
+
+    # Input pair, ABBA ABBA, with the soft-start device and its balancing
+    # copy split around it as DSSD at each end, and a dummy at each end.
+    # Fingers 9-10, 15-18 and 23-24 are XMFB, 11-14 and 19-22 XMRF, 3-6 and
+    # 27-30 XMSS, 1-2, 7-8, 25-26 and 31-32 XMDV, so all four share one
+    # centroid. Its well keeps the well spacing from XRA's.
+    lay_fet XMPAIR p 18.6 33.7 10 1 34 1 1
 
     # M1 copy in a well of its own on t1
-    lay_fet XMRC p 71.8 32.5 11 0.5 1 1 1
+    lay_fet XMRC p 70.0 32.5 11 0.5 1 1 1
 
-    # NMOS row on the ground rail, XMBXY centred under XMPB, gates level
-    # with XMBXY's except XMBD's, which sits low under the ibp bar
-    set x [expr {[lay_fx XMPB 0] - (4 * 2.29 + 0.29) / 2.0 - 1.58 - 4.58 - 2 * 0.7}]
+    # NMOS row on the ground rail, right of the y riser, gates level with
+    # XMBXY's except XMBD's, which sits low under the y bar. XMBD keeps
+    # 1.1 um from XMBXY, because at 0.7 um the thick-oxide markers of the
+    # short and the tall device were only partly merged, and KLayout found
+    # 0.33 um between them (hvi.2a).
+    set x 18.2
     foreach {name w l nf} {
-        XMBD  0.42 4 1
-        XMCY  4    1 1
-        XMBXY 8    2 4
-        XMCX  4    1 1
-        XMCN  1    6 1
-        XMSK  1    6 1
+        XMCY  4    1  1
+        XMBD  0.42 4  1
+        XMBXY 8    2  4
+        XMCX  4    1  1
+        XMCN  1    12 1
+        XMSK  1    12 1
     } {
         set y [expr {$name eq "XMBD" ? 3.4 : 11.4 - $w}]
         lay_fet $name n $x $y $w $l $nf
-        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + ($name eq "XMBD" ? 1.1 : 0.7)}]
     }
-    set nleft [expr {[lay_get XMBD x] - 0.525}]
+    set nleft [expr {[lay_get XMCY x] - 0.525}]
     set nright [expr {$x - 0.7 + 0.525}]
     lay_ring p $nleft 2.6 $nright 14.0
     lay_strap [expr {$nleft - 0.145}] [expr {$nright + 0.145}] 2.6
 
-    # Resistor bank: Ro_p in 43 segments, then RZ2 in 7 and RZ1 in 21.
-    # Tops are aligned, so every top pad sits under the out bar. The generator
-    # draws each body 0.16 um short of l with a 2.16 um contact at each end,
-    # and the ring offsets are those of its own n-type guard ring.
-    set pitch 0.83
-    set rx 97.6
+    # Resistor bank: Ro_p in 54 segments from t2, then the first section's
+    # resistor in 22, one serpentine with z1 at the joint. Tops are aligned
+    # under the vin strap. The generator draws each body 0.16 um short of l
+    # with a 2.16 um contact at each end, and the ring offsets are those of
+    # its own n-type guard ring.
+    set rx 80.0
     set rtop 52.63
     set first 0
-    foreach {name nx l} {XRO 43 40.0 XRZ2 7 40.86 XRZ1 21 40.9} {
+    foreach {name nx l} {XRO 54 43.94 XRZ 22 43.55} {
         set half [expr {($l - 0.16) / 2.0 + 2.16}]
         set cx [expr {$rx + ($first + ($nx - 1) / 2.0) * $pitch}]
         lay_place $name sky130::sky130_fd_pr__res_high_po_0p35 0 $cx [expr {$rtop - $half}] \
@@ -340,47 +364,49 @@ proc draw_isagate_ea {} {
     }
     set rlast [expr {$first - 1}]
     set rright [expr {$rx + $rlast * $pitch + 1.105}]
-    lay_ring n [expr {$rx - 1.105}] [expr {$rbot($rlast) - 0.67}] $rright 53.3
-    lay_rect nwell [expr {$rx - 1.58}] [expr {$rbot($rlast) - 1.145}] [expr {$rright + 0.475}] 53.775
+    lay_ring n [expr {$rx - 1.105}] [expr {$rbot(0) - 0.67}] $rright 53.3
+    lay_rect nwell [expr {$rx - 1.58}] [expr {$rbot(0) - 1.145}] [expr {$rright + 0.475}] 53.775
     lay_strap [expr {$rx - 1.25}] [expr {$rright + 0.145}] 53.3
 
-    # Series jumpers. Ro_p enters segment 0 from below, RZ2 and RZ1 enter
-    # segments 43 and 50 from the out bar above.
-    foreach {first last end} {0 42 bottom 43 49 top 50 70 top} {
-        for {set k $first} {$k < $last} {incr k} {
-            set end [expr {$end eq "top" ? "bottom" : "top"}]
-            set x [expr {$rx + $k * $pitch}]
-            set y [expr {$end eq "top" ? $rtop - 0.63 : $rbot($k) + 0.03}]
-            lay_rect metal1 [expr {$x - 0.125}] $y [expr {$x + $pitch + 0.125}] [expr {$y + 0.6}]
-        }
+    # Series jumpers, the first one at the top in both groups
+    for {set k 0} {$k < $rlast} {incr k} {
+        set x [expr {$rx + $k * $pitch}]
+        set y [expr {$k % 2 ? $rbot($k) + 0.03 : $rtop - 0.63}]
+        lay_rect metal1 [expr {$x - 0.125}] $y [expr {$x + $pitch + 0.125}] [expr {$y + 0.6}]
+    }
+    for {set k 0} {$k < 7} {incr k} {
+        set x [expr {$ax + $k * $pitch}]
+        set y [expr {$k % 2 ? $abot + 0.03 : $atop - 0.63}]
+        lay_rect metal1 [expr {$x - 0.125}] $y [expr {$x + $pitch + 0.125}] [expr {$y + 0.6}]
     }
 
-    # Lead-lag capacitors, five units in one row under the vin rail, bottom
-    # plates joined on metal3
-    set cx [expr {$width / 2.0}]
-    set cy [expr {$height - 0.54 - 14.45}]
-    lay_place XCZ1 sky130::sky130_fd_pr__cap_mim_m3_1 0 $cx $cy w 28.5 l 28.5 nx 5 ny 1
-    lay_rect metal3 [expr {$cx - 78.3}] [expr {$cy - 14.45}] [expr {$cx + 78.3}] [expr {$cy + 14.45}]
+    # Lead-lag capacitors under the vin rail: XCA over XRA, then the four
+    # XCZ units. The bottom plates form one metal3 plane.
+    set cax [expr {0.7 + 15.23}]
+    set cay [expr {$height - 0.54 - 14.5}]
+    set czx [expr {0.7 + 30.46 + 1.2 + 64.32}]
+    set czy [expr {$height - 0.54 - 14.9}]
+    lay_place XCA sky130::sky130_fd_pr__cap_mim_m3_1 0 $cax $cay w 28.6 l 28.6
+    lay_place XCZ sky130::sky130_fd_pr__cap_mim_m3_1 0 $czx $czy w 29.4 l 29.4 nx 4 ny 1
+    lay_rect metal3 0.7 [expr {$czy - 14.9}] [expr {$czx + 64.32}] [expr {$height - 0.54}]
+
     # The plane is tied to the rail between the units, because via2 must
     # keep 0.1 um from capm.
-    for {set k 0} {$k < 5} {incr k} {
-        set x [expr {$cx - 78.3 + 28.9 + $k * 31.56}]
-        lay_rect via2 [expr {$x + 0.2}] 53.3 [expr {$x + 1.3}] 55.2
+    set plate_ends [list [expr {$cax + 13.57}]]
+    for {set k 0} {$k < 4} {incr k} {
+        lappend plate_ends [expr {$czx - 34.72 + $k * 32.46}]
     }
-
-    # XCZ2 below, turned so its bottom-plate strap faces away from z2
-    set c2x 124.5
-    set c2y 12.04
-    lay_place XCZ2 sky130::sky130_fd_pr__cap_mim_m3_1 180 $c2x $c2y w 22.6 l 22.6
-    lay_rect metal3 [expr {$c2x - 1.0}] [expr {$c2y + 11.0}] [expr {$c2x + 1.0}] [expr {$cy - 14.0}]
+    foreach x $plate_ends {
+        lay_rect via2 [expr {$x + 0.4}] 53.3 [expr {$x + 1.5}] 55.2
+    }
 
     # --------------------------------------------------------------------------
     # Sources, diodes and dummies
     # --------------------------------------------------------------------------
 
     foreach name {XMBP XMBO XMPB XMSL} {lay_drop $name 0 53.1}
-    lay_drop XMTA {0 2 4 6 8} 53.1
-    lay_drop XMTB {0 2 4 6 8} 53.1
+    lay_drop XMTA {0 2 4} 53.1
+    lay_drop XMTB {0 2 4 6} 53.1
     lay_drop XMA {0 2} 53.1
     lay_drop XMC {0 2} 53.1
     lay_drop XMPAIR {0 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 33 34} 44.355
@@ -397,16 +423,16 @@ proc draw_isagate_ea {} {
     # Nets
     # --------------------------------------------------------------------------
 
-    # ibn: mirror gate bar, out to the left edge under the row
-    lay_gbar XMTA [lay_fx XMTA 0] [lay_fx XMC 1]
-    set x [lay_fx XMTA 0]
-    lay_via1 $x [lay_gy XMTA]
-    lay_m2 $x [lay_gy XMTA] $x 46.3 0.15 46.3
+    # ibn: mirror gate bar, out to the left edge over XRA
+    lay_gbar XMC [lay_fx XMC 0] [lay_fx XMA 2]
+    set x [lay_fx XMC 0]
+    lay_via1 $x [lay_gy XMC]
+    lay_m2 $x [lay_gy XMC] $x 46.3 0.15 46.3
 
     # tail: mirror drains down to the pair's well ring
-    lay_bar XMTA {1 3 5 7} 50.0
-    lay_bar XMTB {1 3 5 7} 50.0
-    lay_m2 [lay_sx XMTA 7] 50.0 [lay_sx XMTB 1] 50.0
+    lay_bar XMTA {1 3 5} 50.0
+    lay_bar XMTB {1 3 5} 50.0
+    lay_m2 [lay_sx XMTA 5] 50.0 [lay_sx XMTB 1] 50.0
     set x [lay_fx XMPB 0]
     lay_via1 $x 44.355
     lay_m2 $x 50.0 $x 44.355
@@ -436,8 +462,8 @@ proc draw_isagate_ea {} {
     lay_via1 $x 31.0
     lay_m2 $x 31.0 0.15 31.0
 
-    # vin: XMDV gate groups to the lead-lag capacitors' metal3 plane, which
-    # is vin, through the gap between the first two units
+    # vin: XMDV gate groups to the capacitors' metal3 plane, which is vin,
+    # through the gap between XCA and the first XCZ unit
     foreach {j1 j2} {1 2 7 8 25 26 31 32} {
         lay_gates XMPAIR $j1 $j2
         set x [expr {([lay_fx XMPAIR $j1] + [lay_fx XMPAIR $j2]) / 2.0}]
@@ -445,7 +471,7 @@ proc draw_isagate_ea {} {
         lay_via1 $x 30.3
     }
     lay_m2 [lay_sx XMPAIR 2] 30.3 [lay_sx XMPAIR 32] 30.3
-    lay_via2 30.93 30.3
+    lay_via2 [expr {([lindex $plate_ends 0] + $czx - 64.12) / 2.0}] 30.3
 
     # ss: XMSS gate groups on metal1, out on metal2
     foreach {j1 j2} {3 6 27 30} {
@@ -459,49 +485,49 @@ proc draw_isagate_ea {} {
     lay_m2 $x 29.6 0.15 29.6
 
     # x: pair drains out to the right, down to the mirror and XMCX
-    set xx [expr {[lay_sx XMPAIR 34] + 2.2}]
+    set xx [expr {[lay_sx XMPAIR 34] + 3.0}]
+    set jog [lay_fx XMCN 0]
     lay_bar XMPAIR {2 8 10 16 18 24 26 32} 40.5 $xx
     lay_via1 $xx 40.5
     lay_path metal1 0.23 $xx 40.5 $xx 12.4
     lay_via1 $xx 12.4
-    lay_m2 $xx 12.4 40.3 12.4
+    lay_m2 $xx 12.4 $jog 12.4
     lay_bar XMBXY {0 4} 8.8
     lay_bar XMCX 0 8.8
-    lay_m2 40.3 12.4 40.3 8.8 [lay_sx XMBXY 0] 8.8
+    lay_m2 $jog 12.4 $jog 8.8 [lay_sx XMBXY 0] 8.8
 
     # y: pair drains out to the left, down to the mirror, XMCY and XMBD
     set xy [expr {[lay_sx XMPAIR 0] - 1.7}]
     lay_bar XMPAIR {4 6 12 14 20 22 28 30} 37.0 $xy
     lay_via1 $xy 37.0
-    lay_path metal1 0.23 $xy 37.0 $xy 13.5
-    lay_via1 $xy 13.5
-    lay_m2 $xy 13.5 13.0 13.5
+    lay_path metal1 0.23 $xy 37.0 $xy 10.0
+    lay_via1 $xy 10.0
     lay_bar XMBXY 2 10.0
     lay_bar XMCY 1 10.0
     set x [lay_fx XMBD 0]
     lay_via1 $x [lay_gy XMBD]
-    lay_m2 13.0 13.5 13.0 10.0 [lay_sx XMBXY 2] 10.0
-    lay_m2 13.0 10.0 $x 10.0 $x [lay_gy XMBD]
+    lay_m2 $xy 10.0 [lay_sx XMBXY 2] 10.0
+    lay_m2 $x 10.0 $x [lay_gy XMBD]
 
-    # ibp: cascode and sink gates, bridged over the mirror gate
-    lay_gbar XMCY 1.8 [lay_fx XMCY 0]
+    # ibp: cascode and sink gates, bridged over the mirror gate, and out to
+    # the left edge
     lay_gbar XMCX [lay_fx XMCX 0] [lay_fx XMSK 0]
     set x1 [lay_fx XMCY 0]
     set x2 [lay_fx XMCX 0]
     lay_via1 $x1 [lay_gy XMCY]
     lay_via1 $x2 [lay_gy XMCX]
     lay_m2 $x1 [lay_gy XMCY] $x1 12.5 $x2 12.5 $x2 [lay_gy XMCX]
-    lay_via1 1.8 [lay_gy XMCY]
-    lay_m2 1.8 [lay_gy XMCY] 0.15 [lay_gy XMCY]
+    lay_m2 $x1 [lay_gy XMCY] 0.15 [lay_gy XMCY]
 
-    # p: XMA drains down to the mirror gate and the XMCX drain
+    # p: XMA drains down past the x riser to the mirror gate and the XMCX
+    # drain
+    set xp [expr {$xx + 1.0}]
     lay_bar XMA {1 3} 50.0
     lay_gbar XMBXY [lay_fx XMBXY 0] [lay_fx XMBXY 3]
     set x [lay_sx XMBXY 2]
     lay_rect metal1 [expr {$x - 0.115}] [lay_gy XMBXY] [expr {$x + 0.115}] 13.13
     lay_via1 $x 13.0
     lay_bar XMCX 1 10.6
-    set xp [lay_sx XMA 1]
     lay_m2 $xp 50.0 $xp 13.0 $x 13.0
     lay_m2 [lay_sx XMCX 1] 10.6 [lay_sx XMCX 1] 13.0
 
@@ -519,44 +545,51 @@ proc draw_isagate_ea {} {
 
     # t2: replica diode, sink drain and the start of Ro_p
     set x [lay_fx XMRC 0]
+    set y [expr {$rbot(0) + 1.06}]
     lay_via1 $x [lay_gy XMRC]
     lay_bar XMSK 1 10.9
-    lay_via1 $rx 10.2 v
+    lay_via1 $rx $y v
     lay_m2 $x [lay_gy XMRC] $x 10.2
-    lay_m2 [lay_sx XMSK 1] 10.9 [lay_sx XMSK 1] 10.2 $rx 10.2
+    lay_m2 [lay_sx XMSK 1] 10.9 [lay_sx XMSK 1] 10.2 $rx 10.2 $rx $y
 
-    # out: drains, the ends of Ro_p, RZ1 and RZ2, and the port
-    set xo 76.0
-    lay_bar XMBO 1 51.6
+    # out: XMBO and XMC drains, XMCY drain, XRA and the port, all on one
+    # riser at the cell's edge
+    lay_bar XMBO 1 51.6 [lay_sx XMC 1]
     lay_bar XMC 1 51.6
-    foreach k {42 43 50} {lay_via1 [expr {$rx + $k * $pitch}] 51.6 v}
-    lay_m2 [lay_sx XMBO 1] 51.6 [expr {$rx + 50 * $pitch}] 51.6
-    lay_bar XMCY 0 7.7
-    lay_m2 [lay_sx XMCY 0] 7.7 [lay_sx XMCY 0] 4.5 $xo 4.5
-    foreach y {4.5 26.6 51.6} {lay_via1 $xo $y}
-    lay_path metal1 0.23 $xo 4.5 $xo 51.6
-    lay_rect metal2 $xo 26.45 $width 26.75
-    lay_label out [expr {$width - 1.0}] 26.45 $width 26.75
+    lay_bar XMCY 0 7.7 $xo
+    foreach y {7.7 26.6 51.6} {lay_via1 $xo $y v}
+    lay_path metal1 0.23 $xo 7.7 $xo 51.6
+    lay_rect metal1 $xo [expr {$abot + 0.85}] $ax [expr {$abot + 1.15}]
+    lay_rect metal2 0 26.45 $xo 26.75
+    lay_label out 0 26.45 1.0 26.75
 
-    # z2: end of RZ2 to the C2 top plate
-    set x [expr {$rx + 49 * $pitch}]
-    set y [expr {$rbot(49) + 1.06}]
+    # z1: end of XRA to the XCA top plate, and on metal4 over the cell to
+    # the joint of the bank
+    set y [expr {$abot + 0.6}]
+    lay_stack $aright $y
+    lay_via3 $aright $y
+    set xz [expr {$rx + 53.5 * $pitch}]
+    set yz [expr {$rbot(53) + 0.33}]
+    lay_stack $xz $yz
+    lay_via3 $xz $yz
+    lay_path metal4 0.5 $aright $y $aright [expr {$cay - 13.5}]
+    lay_path metal4 0.5 $aright 20.0 $xz 20.0 $xz $yz
+
+    # z2: end of the bank to the XCZ top plates. The bottom-plate straps on
+    # metal4 run the full height of each unit, so the plates are joined below
+    # the row.
+    set x [expr {$rx + $rlast * $pitch}]
+    set y [expr {$rbot($rlast) + 1.06}]
     lay_stack $x $y
     lay_via3 $x $y
-    lay_rect metal4 [expr {$c2x + 10.0}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-
-    # z1: end of RZ1 to the XCZ1 top plates. The bottom-plate straps on metal4
-    # run the full height of each unit, so the plates are joined below the row.
-    set x [expr {$rx + 70 * $pitch}]
-    set y [expr {$rbot(70) + 1.06}]
-    lay_stack $x $y
-    lay_via3 $x $y
-    set ybar 25.9
-    lay_path metal4 0.5 $x $y $x $ybar [expr {$cx - 78.3 + 14.45}] $ybar
-    for {set k 0} {$k < 5} {incr k} {
-        set xt [expr {$cx - 78.3 + 14.45 + $k * 31.56}]
-        lay_rect metal4 [expr {$xt - 0.3}] [expr {$ybar - 0.25}] [expr {$xt + 0.3}] [expr {$cy - 13.5}]
+    set ybar 25.0
+    set xt [expr {$czx - 64.32 + 14.9}]
+    lay_path metal4 0.5 $x $y $x $ybar $xt $ybar
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$xt + $k * 32.46}]
+        lay_rect metal4 [expr {$x - 0.3}] [expr {$ybar - 0.25}] [expr {$x + 0.3}] [expr {$czy - 13.5}]
     }
+    lay_rect metal4 [expr {$xt - 0.3}] [expr {$ybar - 0.25}] [expr {$xt + 3 * 32.46 + 0.3}] [expr {$ybar + 0.25}]
 
     # Port labels
     foreach {name y} [list ibn 46.3 fb 31.8 ref 31.0 ss 29.6 ibp [lay_gy XMCY]] {
@@ -569,7 +602,9 @@ proc draw_isagate_ea {} {
 # ------------------------------------------------------------------------------
 
 proc draw_isagate_buffer {} {
-    set width  115.5
+    set cx     116.02
+    set cy     28.0
+    set width  [expr {$cx + 55.52 + 0.58}]
     set height 56.0
     lay_cell isagate_buffer $width $height
 
@@ -577,20 +612,29 @@ proc draw_isagate_buffer {} {
     # Placement
     # --------------------------------------------------------------------------
 
-    # NMOS row on the ground rail
-    set x [lay_row n 4.6 3.4 0.7 {
-        XMHI2 1   0.5 1
-        XMHV  1   0.5 1
-        XM6   2.5 0.5 1
-        XM2   2.5 0.5 8
-        XMI2  4   2   5
-        XMNB  4   2   1
-        XMIR  4   2   1
-        XMVS  4   2   1
-        XMDN  1   0.5 1
-    }]
+    # NMOS row on the ground rail. The devices on the ibp bar share their top
+    # edge, so their gate contacts line up. XMNB and XMVS sit 10 nm higher,
+    # which puts their thick-oxide marker 0.7 um from the ring's instead of
+    # 5 nm short of it (hvi.2a).
+    set x 4.6
+    foreach {name w l nf y} {
+        XMHI2 1    0.5 1 3.4
+        XMHV  1    0.5 1 3.4
+        XMLV  1.3  1   1 3.4
+        XM6   2.5  0.5 1 3.4
+        XM2   2.5  0.5 4 3.4
+        XMI2  4.5  4   4 3.4
+        XMNB  4    4   2 3.91
+        XMIR  2    4   1 5.9
+        XMVS  4    2   1 3.91
+        XMDN  1    0.5 1 3.4
+        XMLD  0.65 1   1 3.4
+    } {
+        lay_fet $name n $x $y $w $l $nf
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 0.7}]
+    }
     set nright [expr {$x - 0.7 + 0.525}]
-    lay_ring p 4.075 2.6 $nright 9.5
+    lay_ring p 4.075 2.6 $nright 10.0
     lay_strap 3.93 [expr {$nright + 0.145}] 2.6
 
     # Clamp follower beside its replica
@@ -605,74 +649,82 @@ proc draw_isagate_buffer {} {
     lay_m3 4.3 1.5 4.3 28.975
 
     # PMOS in wells of their own, source on the ring
-    set x [lay_row p 4.6 18.63 4.1 {
-        XM1   5 0.5 8
+    lay_row p 4.6 18.63 4.1 {
+        XM1   5 0.5 4
         XMG2  5 0.5 8
         XMV2  5 0.5 2
         XMV3  5 0.5 2
-    } 0 1]
+    } 0 1
 
-    # Shared vin well: row B sources down, row A sources up
-    set x [lay_row p 4.6 40.2 0.7 {
+    # Shared vin well. The lower row drops its sources to the ring, the upper
+    # row, gates down, to the rail.
+    lay_row p 4.6 40.2 0.7 {
         XMHI1 1 0.5 1
         XMHE  1 0.5 1
         XMHG  5 0.5 2
         XMVA  4 4   1
         XMG1  5 0.5 8
         XMV1  5 0.5 2
-        XMP6  4 1   1
-        XMP7  4 1   1
+        XMP6  4 4   1
+        XMP7  4 4   4
         XMPU  4 1   2
         XMDP  1 0.5 1
-    }]
-    set x [lay_row p 4.6 48.6 0.7 {XMI1A 4 2 10  XMPB 4 2 1  XMI1B 4 2 10} 1]
+    }
+    set x [lay_row p 4.6 48.1 0.7 {
+        XMI1A 4.5 4 4
+        XMPB  4   4 2
+        XMI1B 4.5 4 4
+        XMLG  4   1 4
+        XMLP  2   1 1
+    } 1]
     set pright [expr {$x - 0.7 + 0.525}]
     lay_ring n 4.075 39.675 $pright 53.3
     lay_rect nwell 3.6 39.2 [expr {$pright + 0.475}] 53.775
     lay_strap 3.93 [expr {$pright + 0.145}] 53.3
     lay_strap 3.93 [expr {$pright + 0.145}] 39.675
 
-    # R1 across the cell, v1 at its left end
-    set rx 31.6
+    # R1 folded in two across the cell, both ends at the left, where v1 and
+    # v1c leave it from different segments
+    set rx 29.8
     set ry 14.0
-    lay_place XR1 sky130::sky130_fd_pr__res_high_po_0p35 90 $rx $ry l 49.5 hv_guard 1
-    lay_rect locali 39.915 9.5 40.085 [expr {$ry - 0.8}]
+    lay_place XR1 sky130::sky130_fd_pr__res_high_po_0p35 90 $rx $ry l 44.75 nx 2 hv_guard 1
+    lay_rect metal1 [expr {$rx + 22.5}] [expr {$ry - 0.54}] [expr {$rx + 24.2}] [expr {$ry + 0.54}]
+    lay_rect locali 39.915 9.915 40.085 [expr {$ry - 1.2}]
 
-    # C1, four units with the bottom plates joined
-    set cx 87.46
-    set cy 28.0
-    lay_place XC1 sky130::sky130_fd_pr__cap_mim_m3_1 0 $cx $cy w 25 l 25 nx 2 ny 2
-    lay_rect metal3 [expr {$cx - 27.46}] 0.54 [expr {$cx + 27.46}] [expr {$height - 0.54}]
-    lay_rect metal3 [expr {$cx - 29.0}] 0.54 [expr {$cx - 27.0}] 3.0
-    lay_rect via2 [expr {$cx - 28.8}] 0.7 [expr {$cx - 27.41}] 2.8
+    # C1, eight units in two rows with the bottom plates joined
+    lay_place XC1 sky130::sky130_fd_pr__cap_mim_m3_1 0 $cx $cy w 25 l 25 nx 4 ny 2
+    lay_rect metal3 [expr {$cx - 55.52}] 0.54 [expr {$cx + 55.52}] [expr {$height - 0.54}]
+    lay_rect metal3 [expr {$cx - 57.06}] 0.54 [expr {$cx - 55.06}] 3.0
+    lay_rect via2 [expr {$cx - 56.86}] 0.7 [expr {$cx - 55.47}] 2.8
 
     # --------------------------------------------------------------------------
     # Sources and diodes
     # --------------------------------------------------------------------------
 
     # Sources to rails and rings
-    foreach name {XMHI2 XMHV XM6 XMNB XMIR XMVS XMDN} {lay_drop $name 0 3.0}
-    lay_drop XM2  {0 2 4 6 8} 3.0
+    foreach name {XMHI2 XMHV XM6 XMIR XMVS XMDN XMLD} {lay_drop $name 0 3.0}
+    lay_drop XMLV 1 3.0
+    lay_drop XM2  {0 2 4} 3.0
     lay_drop XMI2 {0 2 4} 3.0
-    foreach name {XMHI1 XMHE XMVA XMP6 XMP7 XMDP} {lay_drop $name 0 39.675}
+    lay_drop XMNB {0 2} 3.0
+    foreach name {XMHI1 XMHE XMVA XMP6 XMDP} {lay_drop $name 0 39.675}
     foreach name {XMHG XMV1 XMPU} {lay_drop $name {0 2} 39.675}
     lay_drop XMG1 {0 2 4 6 8} 39.675
-    lay_drop XMI1A {0 2 4 6 8 10} 53.1
-    lay_drop XMI1B {0 2 4 6 8 10} 53.1
-    lay_drop XMPB 0 53.1
-    lay_drop XM1  {0 2 4 6 8} 17.975
+    lay_drop XMP7 {0 2 4} 39.675
+    lay_drop XMI1A {0 2 4} 53.1
+    lay_drop XMI1B {0 2 4} 53.1
+    lay_drop XMPB {0 2} 53.1
+    lay_drop XMLG {0 2 4} 53.1
+    lay_drop XMLP 0 53.1
+    lay_drop XM1  {0 2 4} 17.975
     lay_drop XMG2 {0 2 4 6 8} 17.975
     lay_drop XMV2 {0 2} 17.975
     lay_drop XMV3 {0 2} 17.975
 
     # Diodes
-    lay_diode XMNB 1
-    lay_diode XMPB 1
-    lay_diode XMP6 1
-    lay_diode XMVR 1
+    foreach name {XMNB XMPB XMP6 XMVR XMV1 XMV2 XMV3 XMLP} {lay_diode $name 1}
     foreach i {1 3 5 7} {lay_diode XMG2 $i}
     foreach i {1 3 5 7} {lay_diode XMG1 $i}
-    foreach name {XMV1 XMV2 XMV3} {lay_diode $name 1}
 
     # --------------------------------------------------------------------------
     # Nets
@@ -680,19 +732,36 @@ proc draw_isagate_buffer {} {
 
     # ibp: gate bar of the NMOS mirror, out to the left edge
     lay_gbar XMI2 0.3 [expr {[lay_sx XMVS 1] - 0.2}]
+    lay_gates XMVS 0 0
     lay_via1 0.5 [lay_gy XMI2]
-    lay_rect metal2 0 [expr {[lay_gy XMI2] - 0.15}] 1.0 [expr {[lay_gy XMI2] + 0.15}]
     lay_label ibp 0 [expr {[lay_gy XMI2] - 0.15}] 1.0 [expr {[lay_gy XMI2] + 0.15}]
 
     # ibn: gate bar of the PMOS mirror, out to the left edge
-    lay_gbar XMI1A 0.3 [expr {[lay_sx XMI1B 10] - 0.2}]
+    lay_gbar XMI1A 0.3 [expr {[lay_sx XMI1B 4] - 0.2}]
     lay_via1 0.5 [lay_gy XMI1A]
-    lay_rect metal2 0 [expr {[lay_gy XMI1A] - 0.15}] 1.0 [expr {[lay_gy XMI1A] + 0.15}]
     lay_label ibn 0 [expr {[lay_gy XMI1A] - 0.15}] 1.0 [expr {[lay_gy XMI1A] + 0.15}]
     set x [lay_fx XMVA 0]
     lay_via1 $x [lay_gy XMVA]
     lay_m2 $x [lay_gy XMVA] $x [lay_gy XMI1A]
     lay_via1 $x [lay_gy XMI1A]
+
+    # isense: both load-following gates, joined on metal3 along the foot,
+    # where the port is
+    set x1 [lay_fx XMLV 0]
+    set x2 [lay_fx XMLD 0]
+    lay_stack $x1 [lay_gy XMLV]
+    lay_stack $x2 [lay_gy XMLD]
+    lay_m3 $x1 [lay_gy XMLV] $x1 1.0 $x2 1.0 $x2 [lay_gy XMLD]
+    lay_label isense 30.0 0.8 31.0 1.2 metal3
+
+    # ld: load-following diode feed up to the PMOS diode and XMLG
+    set x [expr {[lay_sx XMLD 1] + 0.55}]
+    lay_via1 [lay_sx XMLD 1] 3.725 v
+    lay_m2 [lay_sx XMLD 1] 3.725 $x 3.725
+    lay_via2 $x 3.725
+    lay_gbar XMLG [lay_fx XMLG 0] [lay_fx XMLP 0]
+    lay_stack $x [lay_gy XMLG]
+    lay_m3 $x 3.725 $x [lay_gy XMLG]
 
     # ok: both inverter gates and both hold switches
     lay_gbar XMHI2 0.6 [lay_fx XMHI2 0]
@@ -701,7 +770,6 @@ proc draw_isagate_buffer {} {
     foreach name {XMHI2 XMHI1 XMHG} {lay_stack 0.8 [lay_gy $name]}
     lay_m3 0.8 [lay_gy XMHI2] 0.8 [lay_gy XMHG]
     lay_via2 0.8 27.6
-    lay_rect metal2 0 27.45 0.8 27.75
     lay_label ok 0 27.45 0.8 27.75
 
     # okb
@@ -718,7 +786,7 @@ proc draw_isagate_buffer {} {
 
     # in: follower gate, clamp source, hold switch
     set x [lay_fx XM1 3]
-    lay_gbar XM1 [lay_fx XM1 0] [lay_fx XM1 7]
+    lay_gbar XM1 [lay_fx XM1 0] [lay_fx XM1 3]
     lay_stack $x [lay_gy XM1]
     lay_bar XMVC {1 3} 31.0
     lay_via2 $x 31.0
@@ -730,15 +798,18 @@ proc draw_isagate_buffer {} {
     lay_rect metal2 0 26.45 $x 26.75
     lay_label in 0 26.45 0.8 26.75
 
-    # v1: kept short around M1, M2, I2 and the end of R1
+    # v1: kept short around M1, M2, I2, the load-following sink and the end
+    # of R1
     set x 6.0
     lay_via1 [lay_sx XMHV 1] 3.9 v
     lay_m2 [lay_sx XMHV 1] 3.9 [lay_sx XMHV 1] 6.175
-    lay_gbar XM6 [lay_fx XM6 0] [lay_fx XM2 7]
+    lay_via1 [lay_sx XMLV 0] 4.0 v
+    lay_m2 [lay_sx XMLV 0] 4.0 [lay_sx XMLV 0] 6.175
+    lay_gbar XM6 [lay_fx XM6 0] [lay_fx XM2 3]
     lay_via1 [lay_fx XM2 0] 6.175
-    lay_bar XMI2 {1 3 5} 6.175 $x
-    lay_bar XM1 {1 3 5 7} 21.0 $x
-    lay_stack $x $ry
+    lay_bar XMI2 {1 3} 6.175 $x
+    lay_bar XM1 {1 3} 21.0 $x
+    lay_stack $x [expr {$ry + 0.415}]
     foreach y {6.175 21.0} {lay_via2 $x $y}
     lay_m3 $x 6.175 $x 21.0
 
@@ -770,26 +841,26 @@ proc draw_isagate_buffer {} {
     lay_m3 $x 6.4 $x 27.5
 
     # vb: second diode to the third ring
+    set x [expr {[lay_sx XMV3 0] - 1.9}]
     lay_via1 [lay_fx XMV2 1] [lay_gy XMV2]
-    lay_via1 31.9 17.975
-    lay_m2 [lay_fx XMV2 1] [lay_gy XMV2] 30.6 [lay_gy XMV2] 30.6 17.975 31.9 17.975
+    lay_via1 [expr {$x + 1.7}] 17.975
+    lay_m2 [lay_fx XMV2 1] [lay_gy XMV2] $x [lay_gy XMV2] $x 17.975 [expr {$x + 1.7}] 17.975
 
     # va: first diode to the second ring
-    set x 25.7
-    lay_gbar XMV1 [lay_fx XMV1 0] 26.0
+    set x [expr {[lay_sx XMV1 1] + 0.25}]
     lay_stack $x [lay_gy XMV1]
     lay_stack $x 17.975
     lay_m3 $x 17.975 $x [lay_gy XMV1]
 
     # gc: clamp diodes
-    set x [expr {[lay_sx XMG2 2] + 0.79}]
+    set x [expr {[lay_sx XMG1 2] + 0.1}]
     lay_stack $x [lay_gy XMG1]
     lay_stack $x 17.975
     lay_m3 $x 17.975 $x [lay_gy XMG1]
 
     # sense
-    set x 27.2
-    lay_gbar XMP6 [lay_fx XMP6 0] [lay_fx XMP7 0]
+    set x [expr {[lay_fx XMP6 0] + 0.7}]
+    lay_gbar XMP6 [lay_fx XMP6 0] [lay_fx XMP7 3]
     lay_stack $x [lay_gy XMP6]
     lay_via1 [lay_sx XM6 1] 4.6 v
     lay_m2 [lay_sx XM6 1] 4.6 $x 4.6
@@ -797,26 +868,25 @@ proc draw_isagate_buffer {} {
     lay_m3 $x 4.6 $x [lay_gy XMP6]
 
     # flag
-    set x 36.0
-    lay_via1 [lay_sx XMP7 1] 43.4 v
-    lay_m2 [lay_sx XMP7 1] 43.4 $x 43.4
+    set x [expr {[lay_sx XMIR 1] - 1.5}]
+    lay_bar XMP7 {1 3} 43.4 [lay_fx XMDP 0]
     lay_gbar XMPU [lay_fx XMPU 0] [lay_fx XMPU 1]
     lay_via1 [lay_fx XMPU 0] [lay_gy XMPU]
     lay_m2 [lay_fx XMPU 0] 43.4 [lay_fx XMPU 0] [lay_gy XMPU]
     lay_via1 [lay_fx XMDP 0] [lay_gy XMDP]
     lay_m2 [lay_fx XMDP 0] 43.4 [lay_fx XMDP 0] [lay_gy XMDP]
-    lay_via1 [lay_sx XMIR 1] 4.9 v
+    lay_via1 [lay_sx XMIR 1] 7.2 v
     lay_via1 [lay_fx XMDN 0] [lay_gy XMDN]
-    lay_m2 [lay_sx XMIR 1] 4.9 [lay_fx XMDN 0] 4.9 [lay_fx XMDN 0] [lay_gy XMDN]
-    foreach y {4.9 43.4} {lay_via2 $x $y}
-    lay_m3 $x 4.9 $x 43.4
+    lay_m2 $x 7.2 [lay_fx XMDN 0] 7.2 [lay_fx XMDN 0] [lay_gy XMDN]
+    foreach y {7.2 43.4} {lay_via2 $x $y}
+    lay_m3 $x 7.2 $x 43.4
 
     # dis
-    set x 41.2
+    set x [expr {[lay_get XMDN x] - 0.34}]
     lay_via1 [lay_sx XMDN 1] 3.9 v
-    lay_m2 [lay_sx XMDN 1] 3.9 $x 3.9
+    lay_m2 $x 3.9 [lay_sx XMDN 1] 3.9
     lay_via1 [lay_sx XMDP 1] 40.7 v
-    lay_m2 [lay_sx XMDP 1] 40.7 $x 40.7
+    lay_m2 $x 40.7 [lay_sx XMDP 1] 40.7
     foreach y {3.9 34.5 40.7} {lay_via2 $x $y}
     lay_m3 $x 3.9 $x 40.7
     lay_rect metal2 $x 34.25 $width 34.75
@@ -825,18 +895,19 @@ proc draw_isagate_buffer {} {
     # gate: mirror drains, pull-up, hold, clamp, M1 source and M2 drain.
     # The trunk is widened because it carries the pass device's gate current.
     set x [lay_fx XMG2 0]
-    lay_bar XMI1A {1 3 5 7 9} 50.6
-    lay_bar XMI1B {1 3 5 7 9} 50.6
-    lay_m2 [lay_sx XMI1A 9] 50.6 [lay_sx XMI1B 1] 50.6
+    lay_bar XMI1A {1 3} 50.6
+    lay_bar XMI1B {1 3} 50.6
+    lay_bar XMLG {1 3} 50.6
+    lay_m2 [lay_sx XMI1A 1] 50.6 [lay_sx XMLG 3] 50.6
     foreach name {XMHG XMPU} {
         set xs [lay_sx $name 1]
         lay_stack $xs 42.5
         lay_via2 $xs 50.6
         lay_m3 $xs 42.5 $xs 50.6
     }
-    lay_bar XM2 {1 3 5 7} 5.3 $x
-    lay_via1 11.3 17.975
-    lay_m2 11.3 17.975 $x 17.975
+    lay_bar XM2 {1 3} 5.3 $x
+    lay_via1 [lay_sx XM1 4] 17.975
+    lay_m2 [lay_sx XM1 4] 17.975 $x 17.975
     lay_via1 $x [lay_gy XMG2]
     foreach y [list 5.3 17.975 [lay_gy XMG2] 50.6] {lay_via2 $x $y}
     lay_path metal3 0.8 $x 5.3 $x 50.6
@@ -844,20 +915,22 @@ proc draw_isagate_buffer {} {
     lay_rect via2 [expr {$x - 0.3}] 36.7 [expr {$x + 0.3}] 38.3
     lay_label gate [expr {$width - 1.0}] 36.5 $width 38.5
 
-    # v1c: far end of R1 up to the C1 top plates
-    set x [expr {$rx + 25.75}]
-    lay_stack $x $ry
-    lay_rect metal3 [expr {$x - 0.25}] [expr {$ry - 0.25}] [expr {$x + 0.25}] [expr {$ry + 0.25}]
-    lay_rect via3 [expr {$x - 0.16}] [expr {$ry - 0.16}] [expr {$x + 0.16}] [expr {$ry + 0.16}]
-    lay_rect metal4 [expr {$x - 0.3}] [expr {$ry - 0.5}] [expr {$cx - 20.0}] [expr {$ry + 0.5}]
+    # v1c: the other end of R1, on metal4 over the cell to the first column
+    # of C1 top plates
+    set x 6.8
+    set y [expr {$ry - 0.415}]
+    lay_stack $x $y
+    lay_via3 $x $y
+    lay_rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$cx - 54.0}] [expr {$y + 0.3}]
 
-    # The bottom plates are strapped on metal4 between the columns, so
-    # the two columns of top plates are joined above the array.
+    # The bottom plates are strapped on metal4 beside each column, so the
+    # columns of top plates are joined above the array.
     set ytab [expr {$cy + 26.6}]
-    foreach x [list [expr {$cx - 14.76}] [expr {$cx + 13.3}]] {
+    foreach dx {-42.82 -14.76 13.3 41.36} {
+        set x [expr {$cx + $dx}]
         lay_rect metal4 [expr {$x - 0.26}] [expr {$ytab - 0.2}] [expr {$x + 0.26}] [expr {$ytab + 0.8}]
     }
-    lay_rect metal4 [expr {$cx - 15.02}] [expr {$ytab + 0.3}] [expr {$cx + 13.56}] [expr {$ytab + 0.8}]
+    lay_rect metal4 [expr {$cx - 43.08}] [expr {$ytab + 0.3}] [expr {$cx + 41.62}] [expr {$ytab + 0.8}]
 }
 
 # ------------------------------------------------------------------------------
@@ -875,15 +948,16 @@ proc lay_size {cell} {
     return $size
 }
 
-proc lay_use {cell name x y} {
+proc lay_use {cell name x y {orient 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
 }
 
-# The amplifier sits left of the follower, so its output meets the
-# follower's input across a short gap, and the rails run straight through.
+# The amplifier is mirrored left of the follower, so its output riser meets
+# the follower's input across a short gap, and the rails run straight
+# through.
 proc draw_isagate_core {} {
     global lay_names lay_ports
     array unset lay_names
@@ -900,21 +974,20 @@ proc draw_isagate_core {} {
 
     lassign [lay_size isagate_ea] ea_width height
     set gap 3.0
-    set x0(XEA) 0
-    set x0(XBUF) [expr {$ea_width + $gap}]
+    set x0 [expr {$ea_width + $gap}]
 
     load isagate_core
     select top cell
     erase *
-    lay_use isagate_ea XEA 0 0
-    lay_use isagate_buffer XBUF $x0(XBUF) 0
+    lay_use isagate_ea XEA $ea_width 0 h
+    lay_use isagate_buffer XBUF $x0 0
 
     # Rails and vea across the gap
     foreach layer {metal1 metal2} {
-        lay_rect $layer [expr {$ea_width - 1.0}] 0 [expr {$x0(XBUF) + 1.0}] 3
-        lay_rect $layer [expr {$ea_width - 1.0}] [expr {$height - 3}] [expr {$x0(XBUF) + 1.0}] $height
+        lay_rect $layer [expr {$ea_width - 1.0}] 0 [expr {$x0 + 1.0}] 3
+        lay_rect $layer [expr {$ea_width - 1.0}] [expr {$height - 3}] [expr {$x0 + 1.0}] $height
     }
-    lay_m2 [expr {$ea_width - 0.5}] 26.6 [expr {$x0(XBUF) + 0.5}] 26.6
+    lay_m2 [expr {$ea_width - 0.5}] 26.6 [expr {$x0 + 0.5}] 26.6
 
     # vea leaves the core at its foot on metal3, over the ground rail and away
     # from the gate, for the current limit
@@ -925,13 +998,16 @@ proc draw_isagate_core {} {
     label vea c metal3
 
     # Ports of the core over those of the blocks
-    foreach cell {XEA XBUF} {
-        foreach {name box} $ports($cell) {
-            if {$name eq "vea" || ($cell eq "XBUF" && $name in {vin gnd})} {
-                continue
-            }
-            lassign $box x1 y1 x2 y2
-            lay_label $name [expr {$x1 + $x0($cell)}] $y1 [expr {$x2 + $x0($cell)}] $y2
+    foreach {name box} $ports(XEA) {
+        if {$name ne "vea"} {
+            lassign $box x1 y1 x2 y2 layer
+            lay_label $name [expr {$ea_width - $x2}] $y1 [expr {$ea_width - $x1}] $y2 $layer
+        }
+    }
+    foreach {name box} $ports(XBUF) {
+        if {$name ni {vea vin gnd}} {
+            lassign $box x1 y1 x2 y2 layer
+            lay_label $name [expr {$x1 + $x0}] $y1 [expr {$x2 + $x0}] $y2 $layer
         }
     }
 }
