@@ -50,12 +50,6 @@ IPRB   0  vea DC 0 AC 0
 * start the solver near the regulated state
 .include $ROOT/benches/regulator_start.sp
 
-* The follower's pull-up flag is a weak node. Gmin stepping pulled it low, so
-* the pull-up held the gate at VIN and the discharge emptied VOUT, and the
-* operating point failed at 20 mA at ss_cold. The name is the schematic's,
-* and ngspice ignores a nodeset on a net that a netlist lacks.
-.nodeset v(xreg.xcore.xbuf.flag)={vdd}
-
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
