@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 * Standing bias
 * ------------------------------------------------------------------------------
-XMPB   ibn  ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=2 ad=1.16 as=2.32 pd=8.6  ps=17.2  $ 1 uA reference diode, large for I1 to I2 matching
-XMI1   gate ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=36   l=4   nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9  $ I1 standing, 4.5 units of XMPB
-XMNB   ibp  ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8    l=4   nf=2 ad=1.16 as=2.32 pd=8.6  ps=17.2  $ 1 uA reference diode, large for I1 to I2 matching
+XMPB   ibn  ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=6.5  l=4   nf=2 ad=0.94 as=1.89 pd=7.1  ps=14.2  $ 1 uA reference diode, narrow so the mirrors give the light-load gate pole
+XMI1   gate ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=36   l=4   nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9  $ I1 standing, 5.5 times XMPB
+XMNB   ibp  ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=6.5  l=4   nf=2 ad=0.94 as=1.89 pd=7.1  ps=14.2  $ 1 uA reference diode, as XMPB
 XMI2   v1   ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=18   l=4   nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7  $ I2 standing, half of I1, so M1 and M2 share it and gm1*gm2 peaks
-XMIR   flag ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58 as=0.58 pd=4.6  ps=4.6   $ 0.25 uA trip, M2 at about a tenth of its standing current
+XMIR   flag ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58 as=0.58 pd=4.6  ps=4.6   $ 0.3 uA trip, M2 at about a tenth of its standing current
 
 * ------------------------------------------------------------------------------
 * Load-following bias
@@ -73,8 +73,8 @@ XMG2   gate gate gc   gc   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8  
 XMV1   va   va   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ three Vsg at 0.5 uA set the clamp near vin - 2.8 V
 XMV2   vb   vb   va   va   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ second diode of the in clamp
 XMV3   vq   vq   vb   vb   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ third diode of the in clamp
-XMVS   vq   ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ 1 uA sink under the stack and replica
-XMVA   vr   ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=4   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ about 0.5 uA into the replica
+XMVS   vq   ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ 1.2 uA sink under the stack and replica
+XMVA   vr   ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=4   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ about 0.6 uA into the replica
 XMVR   vr   vr   vq   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1   nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6   $ replica of XMVC
 XMVC   vin  vr   in   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1  nf=2 ad=2.9  as=5.8  pd=11.2 ps=22.4  $ 20 replicas source the EA sink current at the clamp
 

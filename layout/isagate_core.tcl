@@ -613,7 +613,7 @@ proc draw_isagate_buffer {} {
     # --------------------------------------------------------------------------
 
     # NMOS row on the ground rail. The devices on the ibp bar share their top
-    # edge, so their gate contacts line up. XMNB and XMVS sit 10 nm higher,
+    # edge, so their gate contacts line up. XMNB and XMVS reach 10 nm higher,
     # which puts their thick-oxide marker 0.7 um from the ring's instead of
     # 5 nm short of it (hvi.2a).
     set x 4.6
@@ -624,7 +624,7 @@ proc draw_isagate_buffer {} {
         XM6   2.5  0.5 1 3.4
         XM2   2.5  0.5 4 3.4
         XMI2  4.5  4   4 3.4
-        XMNB  4    4   2 3.91
+        XMNB  3.25 4   2 4.66
         XMIR  2    4   1 5.9
         XMVS  4    2   1 3.91
         XMDN  1    0.5 1 3.4
@@ -672,7 +672,7 @@ proc draw_isagate_buffer {} {
     }
     set x [lay_row p 4.6 48.1 0.7 {
         XMI1A 4.5 4 4
-        XMPB  4   4 2
+        XMPB  3.25 4 2
         XMI1B 4.5 4 4
         XMLG  4   1 4
         XMLP  2   1 1
