@@ -54,7 +54,7 @@ CWPBIAS  pbias   0 20f
 
 * start the solver near the regulated state
 .include $ROOT/benches/start_state.sp
-XSTATE   vout fb fb sense gate vea isagate_regulated_state
+XSTATE   vout fb fb sense gate vea ss ok isagate_regulated_state
 XOKSTART xbias.guard xbias.ready isagate_ok_start
 
 .control

@@ -50,4 +50,5 @@ CREADY  ready   0 5f
 * The operating point can settle with the pass device off and the output
 * floating near its target, so start the solver from the regulated state.
 .include start_state.sp
-XSTATE vout xdut.fb xdut.fb xdut.sense xdut.xreg.gate xdut.vea isagate_regulated_state
+XSTATE vout xdut.fb xdut.fb xdut.sense xdut.xreg.gate xdut.vea xdut.xreg.ss xdut.xreg.ok
++      isagate_regulated_state

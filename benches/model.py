@@ -625,12 +625,13 @@ MACRO = """XDUT vin 0 vout vref vcore trim4 trim3 trim2 trim1 trim0 cmp_en cmp_c
 CCMPOUT cmp_out 0 5f
 CREADY  ready   0 5f
 """
-REGULATED_START = """
-* At ss_cold the operating point is found only when ss and ok start at VIN,
-* where the soft-start and the bias leave them.
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={vdd-1.0} v(xdut.vea)={vdd-1.9}
-.nodeset v(xdut.xreg.ss)={vdd} v(xdut.xreg.ok)={vdd}
+def regulated_start(root):
+    """Nodesets of the regulated state and the ok delay node's start resistor."""
+    return f"""
+.include {root / 'benches' / 'start_state.sp'}
+XSTATE   vout xdut.fb xdut.fb xdut.sense xdut.xreg.gate xdut.vea xdut.xreg.ss xdut.xreg.ok
++        isagate_regulated_state
+XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
 """
 
 
@@ -642,7 +643,7 @@ def step_deck(root, header, netlist, vcore):
 {IDLE_COMPARATOR}ILOAD   vout 0 PWL(0 {LIGHT} {STEP_START} {LIGHT} {ramp} {HEAVY} {STEP_STOP} {HEAVY})
 COUT    vout vesr {COUT}
 RESR    vesr 0 {ESR}
-{MACRO}{REGULATED_START}
+{MACRO}{regulated_start(root)}
 .control
 optran 1 1 1 0 1u 0
 save vout
@@ -694,7 +695,7 @@ RESR    vesr 0 {ESR}
 VSHORT  shorting  0 PWL(0 0 {SHORT_START} 0 {SHORT_START + SHORT_EDGE} 1)
 VSENSE  vout      vshort 0
 BSHORT  vshort    0 I = v(vshort)*v(shorting)/{SHORT_RESISTANCE}
-{MACRO}{REGULATED_START}
+{MACRO}{regulated_start(root)}
 .control
 optran 1 1 1 0 1u 0
 set wr_singlescale

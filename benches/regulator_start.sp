@@ -6,5 +6,5 @@
 
 .include start_state.sp
 
-XSTATE   vout fb tap sense xreg.gate vea isagate_regulated_state
+XSTATE   vout fb tap sense xreg.gate vea xreg.ss xreg.ok isagate_regulated_state
 XOKSTART xreg.xbias.guard xreg.xbias.ready isagate_ok_start
