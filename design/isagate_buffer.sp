@@ -70,9 +70,9 @@ XMG2   gate gate gc   gc   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8  
 * The in clamp is an NMOS follower whose gate sits one replica Vgs above
 * vin - 3 Vsg, so its body effect cancels and its leakage stays in the pA
 * range whenever the regulator is in its normal range.
-XMV1   va   va   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ three Vsg at 0.5 uA set the clamp near vin - 2.8 V
-XMV2   vb   vb   va   va   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ second diode of the in clamp
-XMV3   vq   vq   vb   vb   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6  $ third diode of the in clamp
+XMV1   va   va   vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ three Vsg at 0.6 uA, narrow so the clamp sits below vea at 50 mA, 3.0 V and 125 C
+XMV2   vb   vb   va   va   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second diode of the in clamp
+XMV3   vq   vq   vb   vb   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ third diode of the in clamp
 XMVS   vq   ibp  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ 1.2 uA sink under the stack and replica
 XMVA   vr   ibn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=4   nf=1 ad=1.16 as=1.16 pd=8.6  ps=8.6   $ about 0.6 uA into the replica
 XMVR   vr   vr   vq   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1   nf=1 ad=0.29 as=0.29 pd=2.6  ps=2.6   $ replica of XMVC

@@ -652,8 +652,8 @@ proc draw_isagate_buffer {} {
     lay_row p 4.6 18.63 4.1 {
         XM1   5 0.5 4
         XMG2  5 0.5 8
-        XMV2  5 0.5 2
-        XMV3  5 0.5 2
+        XMV2  2 0.5 2
+        XMV3  2 0.5 2
     } 0 1
 
     # Shared vin well. The lower row drops its sources to the ring, the upper
@@ -664,7 +664,7 @@ proc draw_isagate_buffer {} {
         XMHG  5 0.5 2
         XMVA  4 4   1
         XMG1  5 0.5 8
-        XMV1  5 0.5 2
+        XMV1  2 0.5 2
         XMP6  4 4   1
         XMP7  4 4   4
         XMPU  4 1   2
