@@ -4,6 +4,10 @@
 * Each testbench places these with its own node names, so that the same lines
 * serve the regulator alone and the whole macro.
 
+* From these starting values the operating point took more than the default
+* 100 iterations in the short testbench at ff_cold and 3.0 V.
+.options itl1=1000
+
 * Near the regulated state. ss and ok start at VIN, where the soft-start and
 * the bias leave them, because a mismatch sample at tt found no operating
 * point at 50 mA without them.
