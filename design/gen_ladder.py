@@ -120,7 +120,7 @@ def netlist():
     add(f"* Units of {resistance(unit_length):.1f} Ohm ({WIDTH} um wide) hold the 2/3 split, so the sense")
     add("* tap ratio rests on matched units. The steps differ in length because")
     add("* the taps follow (2/3)/(1 + 0.004*(k - 16)), which keeps every step at 0.4%.")
-    good = 1 - (TOP_UNITS - GOOD_UNIT) * (1 - tap_ratio(0)) / TOP_UNITS
+    good = 1 - GOOD_UNIT * (1 - tap_ratio(0)) / TOP_UNITS
     add(f"* The power-good tap pg sits at {good:.4f} of out, so it meets VREF at")
     add(f"* {1.2 / good:.3f} V, about 90% of the output.")
     for name, upper, lower, length, why in ladder:
