@@ -12,6 +12,7 @@
 .param esr   = 0.05
 .param light = 1m
 .param start = 200u
+.csparam vcore_c = {vcore}
 
 * solver start past the ok delay node's gmin trap
 XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
@@ -26,7 +27,7 @@ RESR   vesr 0 {esr}
 .control
 * A failed operating point stops the run instead of falling back to a transient.
 optran 1 1 1 0 1u 0
-save vout
+save vout ready
 
 * ------------------------------------------------------------------------------
 * Step from 1 mA
@@ -44,6 +45,11 @@ let drift_mv = (vout_idle_max - vout_idle_min)*1000
 let undershoot_mv = (vout_before - vout_low)*1000
 let overshoot_mv = (vout_high - vout_after)*1000
 print drift_mv undershoot_mv overshoot_mv
+
+* READY is a power-good and must hold through the step and the release
+meas tran ready_low min v(ready) from=0 to=420u
+let ready_step_share = ready_low/vcore_c
+print ready_step_share
 
 * step response for the datasheet plot
 wrdata loadstep.txt v(vout)
@@ -78,6 +84,9 @@ meas tran noload_low min v(vout) from=20u to=60u
 let drift_noload_mv = (noload_idle_max - noload_idle_min)*1000
 let undershoot_noload_mv = (noload_before - noload_low)*1000
 print drift_noload_mv undershoot_noload_mv
+meas tran ready_low_noload min v(ready) from=0 to=60u
+let ready_noload_share = ready_low_noload/vcore_c
+print ready_noload_share
 .endc
 
 .end
