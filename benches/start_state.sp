@@ -27,3 +27,14 @@
 .subckt isagate_ok_start guard ready
 RDELAY guard ready 1meg
 .ends isagate_ok_start
+
+* The soft-start's sample node smp is held by a capacitor whose switches are
+* both off once ok is high, so at DC it is set by leakage alone. A DC sweep
+* of VIN at -40 C on ss then failed from point to point and in gmin stepping.
+* This resistor ties the sample to fb, which is the value the switch leaves
+* on it, so it carries no current at the operating point. Like the ok start
+* resistor, it must stay out of any run with a power-up or a brown-out, where
+* it would pull the held sample.
+.subckt isagate_sample_start smp fb
+RSAMPLE smp fb 1g
+.ends isagate_sample_start

@@ -1,5 +1,5 @@
-Trim testbench sweep point that lost the bias
-=============================================
+Trim testbench sweep points at -40 C
+====================================
 
 ``make crossings`` on commit 9c7578a (outside CI) failed two trim cases, at
 ss, -40 C, 3.0 V with low resistors and capacitors, and at ss, 125 C,
@@ -22,3 +22,16 @@ started at VIN. The resistor carries no current at the operating point, and
 the testbench has no power-up. With it, the failing sweep ran from 5.0 to
 3.0 V in a scratch copy of the case's deck, and so did the same sweep with
 the resistor alone.
+
+The second case then failed again, on the sweep at -40 C and 50 mA from 5.0
+down to 3.0 V, which stopped at its second point. The soft-start's sample
+node smp, added for the restart from the output's level, is held by a
+0.2 pF capacitor whose two switches are both off while ok is high, so at DC
+only leakage sets it, and at -40 C that is too little for Newton's method to
+follow from point to point. A 1 GOhm resistor from smp to fb, the value the
+switch leaves on it, carries no current at the operating point, and with it
+the same sweep, in a scratch copy of the case's deck, ran to 3.0 V in 41
+points. So did a copy with the sweep in 10 mV steps and no resistor, and the
+resistor was kept because it removes the cause. Both start resistors are in
+benches/start_state.sp and stay out of any run with a power-up or a
+brown-out.
