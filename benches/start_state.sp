@@ -28,13 +28,18 @@
 RDELAY guard ready 1meg
 .ends isagate_ok_start
 
-* The soft-start's sample node smp is held by a capacitor whose switches are
-* both off once ok is high, so at DC it is set by leakage alone. A DC sweep
-* of VIN at -40 C on ss then failed from point to point and in gmin stepping.
-* This resistor ties the sample to fb, which is the value the switch leaves
-* on it, so it carries no current at the operating point. Like the ok start
-* resistor, it must stay out of any run with a power-up or a brown-out, where
-* it would pull the held sample.
-.subckt isagate_sample_start smp fb
-RSAMPLE smp fb 1g
+* The soft-start samples fb on smp and its power-up decision on pus, each on a
+* capacitor whose switches are off once ok is high, so at DC only leakage
+* sets them. DC sweeps of VIN at -40 C on ss then failed from point to point
+* and in gmin stepping. These resistors give each node a value: smp the one
+* its switch leaves, fb's, so that resistor carries no current at the
+* operating point, and pus gnd, through 1 TOhm, which carries no more than
+* the junction leakage. In regulation pus acts on nothing, because the
+* device it drives is in series with one that is off once the ramp has
+* started. Like the ok start
+* resistor, they must stay out of any run with a power-up or a brown-out,
+* where they would pull the held samples.
+.subckt isagate_sample_start smp fb pus gnd
+RSAMPLE smp fb  1g
+RPUS    pus gnd 1t
 .ends isagate_sample_start

@@ -241,14 +241,14 @@ CREADY  ready   0 5f
 * written here. A DC sweep point that fails from its neighbour falls back to
 * gmin stepping, which lost the bias and ok at 4.95 V, -40 C and 10 mA on ss
 * with low resistors and capacitors, until the ok delay node got its start
-* resistor. The soft-start's held sample needs one too, or sweeps at -40 C
-* and 50 mA on ss with high resistors and capacitors stop part way.
+* resistor. The soft-start's two held samples need one each, or sweeps at
+* -40 C on ss with high resistors and capacitors stop part way.
 .include {root / 'benches' / 'start_state.sp'}
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
 .nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.vea)={{vin_dc-1.9}}
 .nodeset v(xdut.xreg.ss)={{vin_dc}} v(xdut.xreg.ok)={{vin_dc}}
 XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
-XSMPSTART xdut.xreg.xss.smp xdut.fb isagate_sample_start
+XSMPSTART xdut.xreg.xss.smp xdut.fb xdut.xreg.xss.pus 0 isagate_sample_start
 
 .control
 * A failed operating point stops the run instead of falling back to a transient.

@@ -32,6 +32,14 @@ follow from point to point. A 1 GOhm resistor from smp to fb, the value the
 switch leaves on it, carries no current at the operating point, and with it
 the same sweep, in a scratch copy of the case's deck, ran to 3.0 V in 41
 points. So did a copy with the sweep in 10 mV steps and no resistor, and the
-resistor was kept because it removes the cause. Both start resistors are in
-benches/start_state.sp and stay out of any run with a power-up or a
+resistor was kept because it removes the cause.
+
+With it the second case failed a third time, now on the sweep at -40 C and
+10 mA from 5.0 up to 5.5 V after 5.05 V, as in its first run. The
+soft-start's other held sample, its power-up decision pus on 50 fF, floats
+in the same way. A 1 TOhm resistor from pus to gnd, which carries no more
+than the junction leakage and acts on nothing in regulation, let that sweep
+run to 5.5 V in a scratch copy of the deck (so did 10 mV steps, and so did
+ngspice's rshunt of 1 TOhm on every node). The start resistors are in
+benches/start_state.sp, and stay out of any run with a power-up or a
 brown-out.
