@@ -22,6 +22,10 @@ RUNS = {
     "tb_trim_reset": ([BENCHES / "tb_trim_reset.sv", TRIM], "reset_unknowns"),
 }
 
+# The search bench's 22 parts run in four simulations of a few parts each,
+# since the model's time step makes the run's length grow with its parts.
+SHARDS = {"tb_trim_search": [(0, 6), (6, 12), (12, 17), (17, 22)]}
+
 CASE = re.compile(r"^(pass|FAIL)\s+\S")
 UNKNOWN = re.compile(r"^unknown\s+\S")
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
@@ -76,17 +80,20 @@ def parse_reset(text):
 # ------------------------------------------------------------------------------
 # Build and run
 # ------------------------------------------------------------------------------
-def compile_bench(top, sources, folder):
+def compile_bench(top, sources, folder, name=None, parameters=()):
+    """Compile one simulation of top, named name, with its parameters set."""
+    name = name or top
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"missing source: {', '.join(missing)}")
-    binary = folder / f"{top}.vvp"
+    binary = folder / f"{name}.vvp"
+    settings = [f"-P{top}.{key}={value}" for key, value in parameters]
     result = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(path) for path in sources],
+        ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + settings + [str(path) for path in sources],
         capture_output=True, text=True)
-    (folder / f"{top}.compile.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+        raise BenchError(f"iverilog failed on {name}:\n{result.stdout}{result.stderr}")
     return binary
 
 
@@ -100,14 +107,29 @@ def simulate(top, binary, folder):
     return text
 
 
-def run_benches(folder):
-    binaries = {top: compile_bench(top, sources, folder) for top, (sources, _) in RUNS.items()}
+def simulations():
+    """Each simulation's name, its top module and the parameters it sets."""
+    for top in RUNS:
+        shards = SHARDS.get(top)
+        if not shards:
+            yield top, top, ()
+            continue
+        for first, last in shards:
+            yield f"{top}_{first}_{last}", top, (("FIRST_PART", first), ("LAST_PART", last))
 
-    # Two simulations at a time at most. The search bench is the longest and
-    # comes first, so the others run one after another beside it.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {top: pool.submit(simulate, top, binary, folder) for top, binary in binaries.items()}
-        return {top: job.result() for top, job in jobs.items()}
+
+def run_benches(folder):
+    """Every simulation's output, the shards of one top joined in order."""
+    binaries = {}
+    for name, top, parameters in simulations():
+        binaries[name] = (top, compile_bench(top, RUNS[top][0], folder, name, parameters))
+
+    # Three simulations at a time at most. The search shards are the longest
+    # and come first, so the others run after them.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {name: pool.submit(simulate, name, binary, folder) for name, (_, binary) in binaries.items()}
+        outputs = {name: job.result() for name, job in jobs.items()}
+    return {top: [outputs[name] for name, (owner, _) in binaries.items() if owner == top] for top in RUNS}
 
 
 def main():
@@ -118,14 +140,14 @@ def main():
         failures = 0
         unknowns = None
         for top, (_, kind) in RUNS.items():
-            text = outputs[top]
-            for line in text.splitlines():
-                if CASE.match(line) or UNKNOWN.match(line):
-                    print(line)
-            if kind == "failures":
-                failures += parse_failures(text)
-            else:
-                unknowns = parse_reset(text)
+            for text in outputs[top]:
+                for line in text.splitlines():
+                    if CASE.match(line) or UNKNOWN.match(line):
+                        print(line)
+                if kind == "failures":
+                    failures += parse_failures(text)
+                else:
+                    unknowns = parse_reset(text)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -84,3 +84,12 @@ def test_failed_simulation_refused(tmp_path):
 def test_every_bench_has_its_sources():
     for top, (sources, _) in logic.RUNS.items():
         assert all(path.is_file() for path in sources), top
+
+
+def test_search_shards_cover_every_part_once():
+    # The search bench's 22 parts (6 fixed, 16 drawn) are shared out in order.
+    for top, shards in logic.SHARDS.items():
+        assert top in logic.RUNS
+        assert shards[0][0] == 0 and shards[-1][1] == 22
+        assert all(left[1] == right[0] for left, right in zip(shards, shards[1:]))
+        assert all(first < last for first, last in shards)

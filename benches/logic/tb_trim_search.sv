@@ -9,6 +9,12 @@ module tb_trim_search;
     localparam int          FIXED_PARTS   = 6;
     localparam int          DRAWN_PARTS   = 16;
     localparam int          PARTS         = FIXED_PARTS + DRAWN_PARTS;
+
+    // The bench runs the parts FIRST_PART up to LAST_PART - 1, so that the
+    // parts can be shared out between simulations.
+    parameter int FIRST_PART = 0;
+    parameter int LAST_PART  = PARTS;
+    localparam int SHARD     = LAST_PART - FIRST_PART;
     localparam real         TRIM_RANGE    = 0.06;
     localparam real         OFFSET_RANGE  = 2e-3;
     localparam int          SEARCH_CLOCKS = 600;
@@ -61,9 +67,9 @@ module tb_trim_search;
 
     int               failures = 0;
     int               turn     = -1;
-    logic [PARTS-1:0] part_done;
+    logic [SHARD-1:0] part_done;
 
-    for (genvar part = 0; part < PARTS; part++) begin : parts
+    for (genvar part = FIRST_PART; part < LAST_PART; part++) begin : parts
         logic [4:0] trim;
         logic       cmp_en, busy, done;
 
@@ -74,7 +80,7 @@ module tb_trim_search;
         ) dut (.clk(clk), .rst_n(rst_n), .start(start),
                .trim(trim), .cmp_en(cmp_en), .busy(busy), .done(done));
 
-        assign part_done[part] = done;
+        assign part_done[part - FIRST_PART] = done;
 
         // Parts report in turn so the lines come out in order.
         always @(turn) begin
@@ -102,7 +108,7 @@ module tb_trim_search;
         end
         repeat (3) @(negedge clk);
 
-        for (int part = 0; part < PARTS; part++) begin
+        for (int part = FIRST_PART; part < LAST_PART; part++) begin
             turn = part;
             #1;
         end
