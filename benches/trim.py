@@ -166,29 +166,30 @@ def deck(root, header, netlist, vcore):
     search.append("alterparam code = $&result")
     search.append("alterparam enable = 0")
 
-    # Every check starts from the regulated state at the trim supply, where
-    # the nodesets fit, and reaches the other supplies by a DC sweep of VIN.
+    # Each temperature and load takes one operating point, at the highest
+    # supply, where the nodesets (written on vin_dc) fit as well as at the
+    # trim supply, and reaches the others by one DC sweep of VIN downwards.
+    # Two sweeps from the trim supply cost an operating point each, which
+    # was most of the testbench's time.
+    top = max(SUPPLIES)
+    search.append(f"alterparam vin_dc = {top}")
     for temp in TEMPERATURES:
         for load in LOADS:
-            for stop in (min(SUPPLIES), max(SUPPLIES)):
-                step = SUPPLY_STEP if stop > TRIM_VDD else -SUPPLY_STEP
-                # reset restores the header's temperature, so set it afterwards
-                search.append("reset")
-                search.append(f"set temp = {temp}")
-                search.append(f"alter ILOAD dc = {load}")
-                search.append(f"dc VIN {TRIM_VDD} {stop} {step}")
-                for vdd in SUPPLIES:
-                    index = round((vdd - TRIM_VDD) / step)
-                    if index < 0 or (vdd == TRIM_VDD and stop > TRIM_VDD):
-                        continue
-                    search.append(f"let vout_now = v(vout)[{index}]")
-                    search.append(f"let vin_now = v(vin)[{index}]")
-                    search.append(f"let vea_now = v(xdut.vea)[{index}]")
-                    search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
-                    search.append(
-                        f"echo check vdd = {vdd} temp = {temp} iload = {load}"
-                        " vin = $&vin_now vout = $&vout_now vea = $&vea_now gate = $&gate_now"
-                    )
+            # reset restores the header's temperature, so set it afterwards
+            search.append("reset")
+            search.append(f"set temp = {temp}")
+            search.append(f"alter ILOAD dc = {load}")
+            search.append(f"dc VIN {top} {min(SUPPLIES)} {-SUPPLY_STEP}")
+            for vdd in SUPPLIES:
+                index = round((top - vdd) / SUPPLY_STEP)
+                search.append(f"let vout_now = v(vout)[{index}]")
+                search.append(f"let vin_now = v(vin)[{index}]")
+                search.append(f"let vea_now = v(xdut.vea)[{index}]")
+                search.append(f"let gate_now = v(xdut.xreg.gate)[{index}]")
+                search.append(
+                    f"echo check vdd = {vdd} temp = {temp} iload = {load}"
+                    " vin = $&vin_now vout = $&vout_now vea = $&vea_now gate = $&gate_now"
+                )
 
     control = "\n".join(search)
     return f"""* trim search and accuracy check
