@@ -8,6 +8,8 @@
 .include $ROOT/benches/isagate_fixture.sp
 
 .param tramp = 10u
+* 0.7 uF, the low end of the range, is the value that the start-up rows at
+* 0.7 uF take
 .param cout  = 0.7u
 .param esr   = 0.05
 .csparam ramp_end = {tramp}
