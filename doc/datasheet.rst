@@ -18,22 +18,28 @@ a moderate gain near the crossover. The amplifier drives a super source
 follower, and the follower drives the gate of a 10 mm / 0.5 um 5 V PMOS pass
 device. The follower's shunt feedback, compensated by a series R1-C1 branch
 at its internal node V1, keeps the pole at the pass gate beyond the loop's
-unity-gain frequency at every load without a large standing current. The
-output pole is then dominant from no load to full load.
+unity-gain frequency at every load. The follower stands on about 7 uA, and a
+mirror of the current limit's sense diode adds a part that follows the load,
+so its current, and the pole at the gate, grow where the pass device needs
+them. The output pole is then dominant from no load to full load.
 
 A res_high_po ladder closes the loop. A 32:1 tree selector picks the
 feedback tap, and so sets the 5-bit trim in steps of 0.4%. At test, a clocked
 comparator checks a fixed sense tap at 2/3 of VOUT against a target voltage
 from the tester, and the trim search in SystemVerilog steps the code from the
-comparator's decisions. A beta-multiplier bias cell with its own start-up
-feeds every block, and holds the pass gate at VIN until the bias has settled.
+comparator's decisions. The comparator draws no current while CMP_EN is
+low. A beta-multiplier bias cell with its own start-up feeds every block, and
+holds the pass gate at VIN until the bias has settled.
 
 Two modes protect the output and the supply. A soft-start ramps the
-amplifier's reference from 0 V after every power-up and every brown-out, so
-VOUT rises in about 70 to 120 us and the supply current stays below 45 mA
-with 1.3 uF. READY tells the chip and the trim search that the ramp has
-ended. A current limit takes the loop over when the load draws more than 79
-to 110 mA, down to a short, without foldback.
+amplifier's reference after every power-up, from 0 V, and after every
+brown-out, from the level that the output still holds, so VOUT rises in
+about 70 to 120 us and the supply current stays below 45 mA with 1.3 uF.
+READY is a power-good: it rises once the ramp has ended and VOUT is above
+about 90% of its target, and falls within a fraction of a microsecond when
+VOUT drops out, in a short, an overload or a brown-out. A current limit
+takes the loop over when the load draws more than about 80 to 110 mA, down
+to a short, without foldback.
 
 Every analog device is a 5 V (g5v0d10v5) device on VIN. The error amplifier
 and the follower form the drawn core, isagate_core. The pass device, ladder,
@@ -103,8 +109,9 @@ CMP_EN     input      VCORE            comparator enable, low for no current
 CMP_CLK    input      VCORE            comparator and trim search clock, 1 MHz
 VTGT       input      analog           tester target for the sense tap, 1.2024 V
 CMP_OUT    output     VCORE            high when the sense tap lies above VTGT
-READY      output     VCORE            high once the soft-start ramp has ended, low
-                                       again on a brown-out that drops ok
+READY      output     VCORE            high once the soft-start ramp has ended and
+                                       VOUT is above about 90% of its target, low
+                                       when VOUT drops out or ok falls
 =========  =========  ===============  ==================================================
 
 The trim search, which sits in the VCORE domain of the chip, has the ports
@@ -142,7 +149,7 @@ Parameter              Range                Note
 =====================  ===================  ========================================
 VIN                    3.0 to 5.5 V
 Junction temperature   -40 to 125 C         no thermal shutdown, see section 7
-Load current           0 to 50 mA           limited at 79 to 110 mA
+Load current           0 to 50 mA           limited at 78 to 109 mA
 Output capacitor       0.7 to 1.3 uF        1 uF +/-30%, ESR 10 to 100 mOhm
 VREF                   1.2 V                from the bench, settled before ok rises
 VCORE                  1.62 to 1.98 V
@@ -174,11 +181,12 @@ ff_hot   ff       5.5 V      125 C        low, 1.98 V
 
 Every figure in this section, and in sections 7 to 11, comes from ``signoff
 run signoff/isagate.toml`` in the clean-clone run of ``.ci/run`` on commit
-0f8136c (2026-12-25, 1575 s wall on 8 cores). Figures marked extracted come
-from testbenches that hold the drawn core as its extracted netlist
-(capacitance only), with the other blocks as schematics. Figures marked
-schematic come from block testbenches without the core. The limits are the
-specification's, except those marked as project rows.
+b648dfa (2026-12-25, 1607 s wall on 8 cores), unless it names another
+run. Figures marked extracted come from testbenches that hold the drawn core
+as its extracted netlist (capacitance only), with the other blocks as
+schematics. Figures marked schematic come from block testbenches without the
+core. The limits are the specification's, except those marked as project
+rows.
 
 5.1 Typical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -189,28 +197,32 @@ The table below gives the figures at tt (5.0 V, 27 C) with 1 uF and
 =================================================  ===========  ===========  ===============
 Parameter                                          Typical      Limit        Netlist
 =================================================  ===========  ===========  ===============
-Output error before trim, code 16                  0.465%       6%           extracted
-Output error after trim, over supply,              0.232%       1%           extracted
+Quiescent current, no load                         32.6 uA      80 uA,       extracted
+                                                                stretch 40
+Output error before trim, code 16                  0.388%       6%           extracted
+Output error after trim, over supply,              0.329%       1%           extracted
 temperature and 0 to 50 mA
-Load regulation, 0 to 50 mA at 3.0 V, -40 C        0.203%       1%           extracted
-Phase margin, 0 to 50 mA, 0.7 to 1.3 uF,           54.9 deg     45 deg min   extracted
-10 to 100 mOhm (worst at 50 uA)
-Gate pole over loop crossover, worst load          9.9          1 min        extracted
-Undershoot, 1 to 50 mA in 1 us, worst of           11.3 mV      90 mV        extracted
+Load regulation, 0 to 50 mA at 3.0 V, -40 C        0.195%       1%           extracted
+Phase margin, 0 to 50 mA, 0.7 to 1.3 uF,           51.9 deg     45 deg min   extracted
+10 to 100 mOhm (worst at 5 mA)
+Gate pole over loop crossover, worst load          15.8         1 min        extracted
+Undershoot, 1 to 50 mA in 1 us, worst of           12.0 mV      90 mV        extracted
 0.7 and 1.3 uF, 10 and 100 mOhm
-PSRR at 10 kHz, 50 mA                              54.8 dB      40 dB min    extracted
-Quiescent current, no load                         58.4 uA      80 uA        extracted
-Whole macro, power-up, trim search, 50 mA          0.143%       1%           extracted
-VOUT rise, 10 to 90%, after a 10 us ramp           95.1 us      30 to        extracted
+Undershoot, 0 to 50 mA in 1 us, from no load       21.8 mV      90 mV [1]    extracted
+PSRR at 10 kHz, 50 mA                              54.0 dB      40 dB min    extracted
+Whole macro, power-up, trim search, 50 mA          0.211%       1%           extracted
+VOUT rise, 10 to 90%, after a 10 us ramp           95.6 us      30 to        extracted
                                                                 150 us [1]
-VIN current peak at power-up, 1.3 uF               37.8 mA      60 mA [1]    extracted
-VOUT above its settled value at power-up           0.33 mV      9 mV [1]     extracted
-VOUT inside 1% after the supply ramp, no load      146.3 us     200 us [1]   extracted
-VOUT inside 1% after the ramp, 36 Ohm, 1.3 uF      146.8 us     300 us [1]   extracted
-Load current at VOUT 10% low, 3.0 and 5.5 V        91.2 mA      60 to        extracted
+VIN current peak at power-up, 1.3 uF               28.3 mA      60 mA [1]    extracted
+VOUT above its settled value at power-up           0.38 mV      9 mV [1]     extracted
+VOUT inside 1% after the supply ramp, no load      151.7 us     200 us [1]   extracted
+VOUT inside 1% after the ramp, 36 Ohm, 1.3 uF      152.3 us     300 us [1]   extracted
+VOUT at which READY rises, share of 1.8 V          90.4%        89 to        schematic
+                                                                92% [1]
+Load current at VOUT 10% low, 3.0 and 5.5 V        90.9 mA      60 to        extracted
                                                                 200 mA [1]
-VIN current into a 50 mOhm short, held, 5.5 V      128.0 mA     200 mA [1]   extracted
-Limit loop phase margin                            60.5 deg     45 deg [1]   extracted
+VIN current into a 50 mOhm short, held, 5.5 V      127.7 mA     200 mA [1]   extracted
+Limit loop phase margin                            65.5 deg     45 deg [1]   extracted
 Trim step between adjacent codes                   0.400%       0.39 to      schematic
                                                                 0.41% [1]
 Level shifter delay, 3.0 and 5.5 V                 5.7 ns       100 ns [1]   schematic
@@ -218,59 +230,95 @@ Level shifter delay, 3.0 and 5.5 V                 5.7 ns       100 ns [1]   sch
 
 [1] Project row.
 
+The quiescent current at tt divides among the blocks as follows (testbench
+iq_blocks, extracted core, each block's VIN current through its own
+zero-volt source, at no load in regulation, same run).
+
+==========================================  ==========
+Block                                       Current
+==========================================  ==========
+Core: amplifier and follower                22.9 uA
+Ladder                                      5.03 uA
+Bias, start-up and supply monitor           4.54 uA
+Soft-start and power-good                   0.16 uA
+Current limit                               0.016 uA
+Comparator, CMP_EN low                      0.0002 uA
+Level shifters                              0.0001 uA
+Total                                       32.6 uA
+==========================================  ==========
+
+The total is 23.2 uA at ss_cold, 32.7 uA at ff_cold and 44.95 uA at ff_hot,
+where the core draws 15.2, 22.1 and 32.7 uA (project row: 50 uA at every
+corner).
+
 5.2 Characteristics over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The worst figure at each corner is given below, over every load, capacitor,
 ESR and supply that the row's testbench sweeps.
 
-=============================================  ========  ========  ========  ========  ============
+=============================================  ========  ========  ========  ========  ==============
 Parameter                                      tt        ss_cold   ff_cold   ff_hot    Limit
-=============================================  ========  ========  ========  ========  ============
-Phase margin (deg)                             54.9      54.7      55.1      54.6      45 min
-Gate pole over crossover                       9.9       11.1      8.5       11.6      1 min
-C1 margin of the follower                      5.11      5.64      4.47      4.70      1 min
-C1 over the V1 parasitic                       71.2      75.5      63.8      64.3      10 min [1]
-Output error after trim (%)                    0.232     0.237     0.256     0.256     1
-Output error before trim, code 16 (%)          0.465     0.375     0.442     0.615     6
-Load regulation at 3.0 V, -40 C (%)            0.203     0.209     0.198     0.198     1
-Undershoot, 1 to 50 mA (mV)                    11.3      12.6      8.7       12.3      90
-PSRR at 10 kHz, 50 mA (dB)                     54.8      55.2      55.3      53.8      40 min
-Whole macro after trim search, 50 mA (%)       0.143     0.237     0.132     0.054     1
-VOUT peak at power-up (V)                      1.809     1.807     1.808     1.811     1.98 [1]
-VOUT inside 1% after the ramp (us)             146.3     178.4     121.1     108.6     200 [1]
-VOUT rise, 10 to 90% (us)                      95.1      121.8     81.8      71.5      30 to 150 [1]
-VIN current peak at power-up (mA)              37.8      34.2      44.1      41.6      60 [1]
-VOUT above its settled value (mV)              0.33      0.57      0.44      0.22      9 [1]
-VOUT inside 1% in 36 Ohm (us)                  146.8     179.1     121.4     109.2     300 [1]
+=============================================  ========  ========  ========  ========  ==============
+Phase margin (deg)                             51.9      52.3      52.1      50.4      45 min
+Gate pole over crossover                       15.8      14.4      19.2      16.6      1 min
+C1 margin of the follower                      3.89      4.11      3.54      3.25      1 min
+C1 over the V1 parasitic                       212       226       194       174       10 min [1]
+Output error after trim (%)                    0.329     0.448     0.367     0.367     1
+Output error before trim, code 16 (%)          0.388     0.304     0.359     0.497     6
+Load regulation at 3.0 V, -40 C (%)            0.195     0.199     0.192     0.192     1
+Undershoot, 1 to 50 mA (mV)                    12.0      13.3      9.4       13.3      90
+Undershoot, 0 to 50 mA (mV)                    21.8      23.1      16.1      25.1      90 [1]
+PSRR at 10 kHz, 50 mA (dB)                     54.0      54.3      54.8      53.8      40 min
+Quiescent current, no load (uA)                32.6      23.2      32.7      45.0      50 [1]
+Whole macro after trim search, 50 mA (%)       0.211     0.104     0.206     0.150     1
+VOUT peak at power-up (V)                      1.807     1.806     1.807     1.809     1.98 [1]
+VOUT inside 1% after the ramp (us)             151.7     184.9     126.3     113.2     200 [1]
+VOUT rise, 10 to 90% (us)                      95.6      122.5     82.3      72.6      30 to 150 [1]
+VIN current peak at power-up (mA)              28.3      20.3      32.3      39.0      60 [1]
+VOUT above its settled value (mV)              0.38      0.65      0.52      0.39      9 [1]
+VOUT inside 1% in 36 Ohm (us)                  152.3     185.6     126.6     113.8     300 [1]
 READY restarts after a brown-out               yes       yes       yes       yes       yes [1]
-VIN current peak on that restart (mA)          51.1      46.2      58.0      56.3      60 [1]
-Load current at VOUT 10% low (mA)              91.2      78.6      80.8      106.9     60 min [1]
-                                               92.1      79.0      81.6      110.0     200 [1]
-VIN current into a short, held (mA)            128.0     116.9     121.9     145.4     200 [1]
-VOUT inside 1% after the short (us)            24.8      28.7      26.8      22.9      200 [1]
+VIN current peak on that restart (mA)          31.6      25.7      35.6      40.5      60 [1]
+READY over VCORE, power-up into a short        <0.0001   <0.0001   <0.0001   <0.0001   0.1 [1]
+READY falls in a short, rises after it         yes       yes       yes       yes       yes [1]
+Lowest READY over VCORE in the steps           1.00      1.00      1.00      1.00      0.9 min [1]
+VOUT where READY rises (% of 1.8 V)            90.44     90.41     90.41     90.49     89 to 92 [1]
+VOUT where READY falls (% of 1.8 V)            88.14     88.11     88.33     87.92     85 to 89.5 [1]
+READY hysteresis at VOUT (mV)                  41.5      41.4      37.5      46.3      20 min [1]
+Load current at VOUT 10% low (mA)              90.9      78.4      80.5      105.1     60 min [1]
+                                               91.6      78.9      81.2      109.1     200 [1]
+VIN current into a short, held (mA)            127.7     117.0     121.6     144.9     200 [1]
+VOUT inside 1% after the short (us)            24.9      29.0      26.9      21.1      200 [1]
 VOUT peak after the short (V)                  1.817     1.815     1.814     1.821     1.98 [1]
-Limit loop phase margin (deg)                  60.5      60.7      58.2      77.6      45 min [1]
-VOUT shift at comparator enable (mV)           0.087     0.052     0.104     0.094     3.6 [1]
-Trim step, smallest (%)                        0.400     0.401     0.402     0.398     0.39 min [1]
+Limit loop phase margin (deg)                  65.5      65.4      64.0      85.1      45 min [1]
+Limit output into vea at 50 mA (nA)            0.002     0.003     0.002     0.031     300 [1]
+Limit output over the amplifier's sink         3.83      2.69      3.54      4.39      2 min [1]
+Comparator current, CMP_EN low (nA)            0.17      0.08      0.17      8.09      100 [1]
+VOUT shift at comparator enable (mV)           0.230     0.161     0.283     0.267     3.6 [1]
+Trim step, smallest (%)                        0.400     0.400     0.402     0.398     0.39 min [1]
 Trim step, largest (%)                         0.400     0.401     0.403     0.399     0.41 [1]
 Level shifter delay (ns)                       5.7       5.7       4.3       6.0       100 [1]
 Wrong comparator decisions                     0         0         0         0         0 [1]
 ok threshold on a slow return (V)              2.54      2.65      2.53      2.40      2.2 to 2.8 [1]
-Model undershoot against transistors (%)       1.65      1.68      1.93      0.62      15
-Model rise time against transistors (%)        5.16      3.48      5.73      6.75      15 [1]
-Model short current against transistors (%)    8.73      0.05      0.12      0.10      15 [1]
-=============================================  ========  ========  ========  ========  ============
+Model undershoot against transistors (%)       7.80      7.47      8.18      4.46      15
+Model rise time against transistors (%)        6.28      4.09      7.32      7.30      15 [1]
+Model short current against transistors (%)    8.67      0.06      0.12      0.11      15 [1]
+=============================================  ========  ========  ========  ========  ==============
 
 [1] Project row.
 
 The output error after trim is the worst over 3.0, 5.0 and 5.5 V, -40, 27
 and 125 C, and 0, 10 and 50 mA, after a search at 27 C, 5.0 V and 10 mA. The
-quiescent current is specified at tt only. At every corner the bias cell
-has settled by the end of the supply ramp, against a limit of 50 us, ok falls
-on a slow dip of VIN to 2.0 V and rises again, and ok is never high while a
-bias output is more than 5% from its final value (project rows). The knee
-row gives the figure at 3.0 V above the one at 5.5 V.
+quiescent current's locked row is specified at tt only. At every corner the
+bias cell has settled by the end of the supply ramp, against a limit of
+50 us, ok falls on a slow dip of VIN to 2.0 V and rises again, and ok is
+never high while a bias output is more than 5% from its final value (project
+rows). The knee row gives the lower figure of 3.0 and 5.5 V above the
+higher. READY's thresholds come from the power-good testbench, which holds
+the soft-start block, the bias and the ladder with VOUT as a source. The
+phase margin is lowest at 5 mA everywhere, with 1.3 uF and 10 mOhm at tt and
+ss_cold and 0.7 uF and 10 mOhm at ff_cold and ff_hot.
 
 5.3 Mismatch
 ~~~~~~~~~~~~
@@ -283,26 +331,26 @@ code 16.
 ================================================  ==========  ===========  =======
 Parameter                                         Samples     Worst        Limit
 ================================================  ==========  ===========  =======
-Output error after trim, every condition          8           0.378%       1%
-Output error before trim, code 16                 16          0.808%       6%
+Output error after trim, every condition          8           0.429%       1%
+Output error before trim, code 16                 16          0.902%       6%
 ================================================  ==========  ===========  =======
 
 Outside CI, ``make crossings`` (doc/crossings.rst) runs the blocks'
-shortest testbenches at five crossings of the specification's ranges, and
-the mismatch rows at ss_cold and ff_hot, on the circuits of commit 0f8136c.
-Two soft-start cases were rerun on commit 37a8a25, whose testbench runs
-100 us longer so that READY's restart is seen where the ramp is slowest.
-After trim the worst sample is 0.58% at ss_cold and 0.42% at ff_hot, and
-before trim 0.74% and 0.94%. Of 45 cases 44 pass. The restart after a
-brown-out at ss, -40 C, 3.0 V with low resistors and capacitors draws
-62.1 mA against the 60 mA of the inrush row (section 12). The knee lies at
-73.2 to 106.9 mA at the crossings.
+shortest testbenches at five crossings of the specification's ranges, the
+trim testbench at the same five, the whole macro at one, and the mismatch
+rows at ss_cold and ff_hot, on a clean clone of commit b648dfa. After trim
+the worst sample is 0.533% at ss_cold and 0.482% at ff_hot, and before trim
+0.851% and 0.997%. At the crossings the trimmed error is 0.278 to 0.491%.
+All 45 cases pass. The knee lies at 72.9 mA at least, and the restart after
+a brown-out at ss, -40 C, 3.0 V with low resistors and capacitors draws
+55.1 mA against the 60 mA of the inrush row, the least margin of that row.
 
 6. Typical curves
 -----------------
 
 The curves are drawn by ``doc/plots/plot.py`` (``make plots``) from the
-project's testbenches at tt, run outside CI on commit 0f8136c.
+project's testbenches at tt, run outside CI on the circuits of commit
+9c7578a, which are those of section 5.
 
 The loop gain at no load, 1 mA and 50 mA, with 0.7 uF and 10 mOhm, comes
 from the stability testbench. The crossover rises with the load, and the
@@ -311,14 +359,15 @@ phase stays above 45 degrees at each.
 .. image:: plots/loop_gain_tt.png
 
 Supply rejection at 50 mA, from the PSRR testbench, is shown for the two
-capacitor values. It is 55 dB at 10 kHz and falls to about 39 dB near the
-crossover with 0.7 uF.
+capacitor values. It is 54 dB at 10 kHz and falls to about 37 dB near
+1 MHz, above the crossover, with 0.7 uF.
 
 .. image:: plots/psrr_tt.png
 
 The load step from 1 to 50 mA with 1 us edges, 1 uF and 50 mOhm, is shown
-with the real-number model's response on the same step (section 9). After
-the release to no load the output discharge in isagate_pass pulls VOUT back.
+with the real-number model's response on the same step (section 9). On the
+release to no load VOUT rises by about 11 mV, and the output discharge in
+isagate_pass pulls it back about 30 us later.
 
 .. image:: plots/loadstep_tt.png
 
@@ -354,16 +403,27 @@ testbench.
 --------------------------------------
 
 The soft-start charges a 4.4 pF MIM capacitor at node ss from two strings of
-1 um wide PMOS devices on the bias gate, about 46 nA at tt. While ok is low,
-at power-up and in a brown-out that drops ok, ss is held at 0 V, and it is
-released 3 to 5 us after ok rises, once the follower has brought the gate
-back from VIN to the pass threshold. ss drives a second device on the
-reference side of the amplifier's input pair, so the loop regulates fb to
-the lower of VREF and ss and VOUT follows 1.5 times ss. After the ramp ss
-goes on to VIN, where its device is off. A detector trips when ss passes two
-NMOS Vgs (1.8 to 2.2 V) and, with ok high, drives READY through a VCORE
-output stage whose pull-up is gated from the VIN side, so READY stays low
-while VIN is not up. Nothing in the block conducts once ss has reached VIN.
+1 um wide PMOS devices on the bias gate, about 46 nA at tt. ss drives a
+second device on the reference side of the amplifier's input pair, so the
+loop regulates fb to the lower of VREF and ss and VOUT follows 1.5 times ss.
+While ok is low, at power-up and in a brown-out that drops ok, a small
+capacitor samples fb, and ss is held at 0 V. When ok rises, a follower lifts
+ss to the sampled level, which is 0 V at a power-up and the level that the
+output still holds after a brown-out, and the ramp starts from there about
+10 us later at tt, once the follower has brought the gate back from VIN to
+the pass threshold. The loop therefore has no ramp to catch at a restart.
+After the ramp ss goes on to VIN, where its device is off. A detector trips when
+ss passes two NMOS Vgs (1.8 to 2.2 V).
+
+READY is the AND of that detector, ok and a power-good comparator. The
+comparator is a PMOS pair on 100 nA that compares the ladder's power-good
+tap, 0.7384 of VOUT, with VREF, whose input it loads with a gate only. It
+trips with VOUT at about 90% of its target, and a third input device joined
+on the reference side while the output is good gives it about 40 mV of
+hysteresis at VOUT. READY leaves through a VCORE output stage whose pull-up
+is gated from the VIN side, so READY stays low while VIN is not up. Once ss
+has reached VIN the block draws little more than the comparator's 100 nA
+(section 5).
 
 The current limit senses the pass current in a slice of 1/1000 of the pass
 device, with the same gate and source. The slice's current is mirrored into
@@ -371,12 +431,16 @@ a degenerated mirror and compared with a threshold current from the bias.
 Above the threshold the comparison node falls and turns on a PMOS that
 sources current into vea, which lifts the gate through the follower. A
 2.8 pF MIM at the comparison node sets the limit loop's dominant pole, so
-the loop crosses at 0.54 to 0.98 MHz, below the amplifier-output pole and
-the gate pair. The output is capped by a PMOS from the bias gate at 2.6 to
-3.2 times the amplifier's sink current (scratch runs of the two blocks on
-the schematic, outside CI). The threshold branch is in series
-with the mirror, so the block draws nothing at no load. There is no
-foldback.
+the loop crosses at 0.56 to 1.05 MHz at tt, ss_cold and ff_cold, and at
+0.26 to 0.29 MHz at ff_hot and 5.5 V, into a short and 10% past the knee,
+below the amplifier-output pole and
+the gate pair. The output is capped by a PMOS from the bias gate at 2.69 to
+9.0 times the amplifier's sink current (project row limit_over_sink, at
+least 2), and leaks at most 0.00003 uA into vea at 50 mA (project row
+limit_leak, at most 0.3 uA). The threshold branch is in series with the
+mirror, so the block draws nothing at no load. There is no
+foldback. The sense diode also feeds the follower's load-following mirrors
+(section 1), which add 1/12500 of the load current to I2 and 1/3000 to I1.
 
 The table below gives the figures of the two modes that section 5 does not
 list. The soft-start figures are at no load unless stated, the limit figures
@@ -385,28 +449,39 @@ are the worst of 3.0 and 5.5 V, 0.7 and 1.3 uF.
 =================================================  ========  ========  ========  ========
 Figure                                             tt        ss_cold   ff_cold   ff_hot
 =================================================  ========  ========  ========  ========
-ok after VIN passes 2.5 V (us)                     23.8      18.7      17.9      16.8
-READY after ok, top testbench (us)                 207       239       193       136
-ss at which READY rises (V)                        2.04      1.83      2.19      1.79
-VIN current peak, power-up into 36 Ohm (mA)        62.8      59.8      66.6      67.2
-Short-circuit current peak at 3.0 V (mA)           404       356       507       312
-Time until within 10% of the held current,         7.5       8.4       4.2       17.1
+ok after VIN passes 2.5 V (us)                     23.7      18.6      17.9      16.8
+READY after ok, top testbench (us)                 213       246       199       141
+ss at which the ramp's detector trips (V)          2.04      1.83      2.19      1.79
+VIN current peak, power-up into 36 Ohm (mA)        62.9      59.9      66.7      66.9
+READY back after a brown-out, from VIN's           148       157       143       94
+return (us)
+READY falls after a short of 50 mOhm (us)          0.105     0.113     0.096     0.089
+READY falls after VOUT steps to 1.0 V (us)         0.149     0.160     0.132     0.127
+Short-circuit current peak at 3.0 V (mA)           324       251       388       261
+Time until within 10% of the held current,         8.9       11.6      4.8       0.16
 3.0 V (us)
-Short-circuit current peak at 5.5 V (mA)           651       739       800       498
-Time until within 10% of the held current,         4.7       4.6       2.9       7.6
+Short-circuit current peak at 5.5 V (mA)           763       992       984       544
+Time until within 10% of the held current,         5.4       5.2       3.1       9.7
 5.5 V (us)
-Main loop phase margin where the limit sets in,    65.6      63.4      69.2      82.7
+Limit loop crossover, into a short (MHz)           0.72 to   0.59 to   0.94 to   0.018 to
+                                                   0.82      0.71      1.05      0.29
+Main loop phase margin where the limit sets in,    79.5      78.9      83.0      92.0
 VOUT 1% low (deg)
 =================================================  ========  ========  ========  ========
 
+The ok delay and the detector's level come from the model bench's
+transistor power-up, the brown-out figures from the soft-start testbench,
+the fall of READY in a short from the short-circuit testbench, and its fall
+on a step of VOUT from the power-good testbench (schematic). At ff_hot and
+3.0 V the follower's gate clamp holds the gate in a short, the limit loop
+crosses at 13 to 18 kHz with 85 degrees or more, and the short's peak lasts
+only 0.16 us.
+
 The brown-out testbench holds VIN at 1.0 V for 100 us with 180 Ohm on the
-output, which is 10 mA at 1.8 V. VOUT falls to about 0.8 V, READY falls, and
-after VIN returns the ramp starts again from 0 V, so the loop only takes
-over once 1.5 times ss has reached VOUT. The restart's supply peak, 46.2 to
-58.0 mA, is then about twice the charging current plus the load. With an
-ideal 10 mA sink in place of the resistor the output falls further and the
-restart peak reaches about 65 mA at ff_cold (a scratch run on the
-schematic, outside CI).
+output, which is 10 mA at 1.8 V. VOUT falls to about 1.0 V and READY falls.
+After VIN returns, ss starts from the sample of fb taken while ok was low,
+so the loop closes on the level that the output holds and has no ramp to
+catch. The restart's supply peak is 25.7 to 40.5 mA (project row: 60 mA).
 
 Into a short at 5.5 V the macro dissipates up to 0.8 W (145 mA at ff_hot),
 and about 1 W with the limit at its 200 mA bound. The macro has no thermal
@@ -433,9 +508,11 @@ following steps.
 The search ends on the highest code whose sense tap does not exceed VTGT, so
 the trimmed output lies within half a step of 1.8 V. A search takes 200
 clocks at most (0.2 ms) after READY. In the top testbench the start comes at
-36.2 us, 125 to 235 us before READY, and done follows at 345 to 457 us. The
-comparator draws no current while CMP_EN is low, and its wake-up moves VOUT
-by 0.104 mV at most (project row: 3.6 mV).
+36.2 us, 131 to 242 us before READY, and done follows at 352 to 465 us. The
+comparator draws 0.008 uA at most while CMP_EN is low (project row:
+0.1 uA). When CMP_EN rises its input stays parked on VTGT for a hold of 3.8
+to 10.7 us while its first stage settles, and its wake-up moves VOUT by
+0.283 mV at most (project row: 3.6 mV).
 
 9. Real-number model
 --------------------
@@ -462,12 +539,17 @@ Output                Cout behind its ESR, the load and the ladder current
 Ladder                fb ratio of each code, sense ratio 2/3
 Supply monitor        ok a fixed delay after VIN passes 2.5 V, gate and
                       amplifier output held at VIN while ok is low
-Soft-start            ss charged at a constant current into its capacitance
-                      while ok is high and emptied while it is low, READY
-                      once ss passes its level with ok high
+Soft-start            ss follows fb while ok is low, so a restart ramps on
+                      from the output's level, and is charged at a constant
+                      current into its capacitance while ok is high; READY
+                      once ss passes its level with ok high and VOUT inside
+                      the power-good band, with its rising and falling
+                      thresholds
 Comparator            offset at the sense tap, decided at the rising CMP_CLK
                       edge while CMP_EN is high, 10 ns after the edge
-Supply current        standing current plus the comparator's while enabled
+Supply current        standing current, plus the follower's load-following
+                      share of the pass current, plus the comparator's while
+                      enabled
 ====================  ==========================================================
 
 The command bench ``model`` (benches/model.py) takes the parameters at each
@@ -494,18 +576,22 @@ the power-up from 0 V with a 10 us ramp and no load, and a short of
 Corner   Undershoot (mV)     Rise, 10 to 90% (us)  Short, held (mA)
          model, transistors  model, transistors    model, transistors
 =======  ==================  ====================  =====================
-tt       10.56, 10.73        99.4, 94.5            125.3, 115.2
-ss_cold  12.01, 12.21        125.5, 121.3          99.8, 99.8
-ff_cold  8.00, 8.16          86.1, 81.4            121.6, 121.8
-ff_hot   11.79, 11.72        75.8, 71.0            145.0, 145.2
+tt       10.69, 11.60        101.1, 95.1           125.0, 115.0
+ss_cold  11.91, 12.87        127.1, 122.1          99.6, 99.7
+ff_cold  8.06, 8.78          88.0, 82.0            121.2, 121.4
+ff_hot   12.10, 12.66        77.4, 72.1            144.5, 144.6
 =======  ==================  ====================  =====================
 
-The differences are 0.62 to 1.93% in undershoot (limit 15%), 3.5 to 6.8% in
-rise time and 0.05 to 8.7% in short-circuit current (project rows, limit
-15%). The model's rise is 4 to 5 us slower than the transistors' at every
-corner. At tt, between
-the two supplies where the limit points are taken, the model's short
-current is the straight-line interpolation, 8.7% above the transistors'.
+The differences are 4.5 to 8.2% in undershoot (limit 15%), 4.1 to 7.3% in
+rise time and 0.06 to 8.7% in short-circuit current (project rows, limit
+15%). The model's undershoot is 0.6 to 1.0 mV below the transistors' at
+every corner; it was within 2% of them before the follower's current
+followed the load (commit 0f8136c). The model's rise is 5 to 6 us slower
+than the transistors' at every corner. At tt, between the two supplies where
+the limit points are taken, the model's short current is the straight-line
+interpolation, 8.7% above the transistors'. The follower's load-following
+share of the supply current is taken from the regulator's supply current at
+1 and 50 mA, 1530 to 1760 ppm of the pass current over the corners.
 
 The same command also compares the DC figures below. The output at each
 code is the model's against the regulator's operating point at codes 0, 16
@@ -514,10 +600,10 @@ and 31, at 10 mA.
 ==================================  ========================  ========================
 Figure                              Model                     Transistors
 ==================================  ========================  ========================
-Output at 1 mA, tt                  1.8067 V                  1.8067 V
-Load regulation 1 to 50 mA, tt      2.00 mV                   2.03 mV
-Load regulation 1 to 50 mA, ff_hot  2.81 mV                   2.56 mV
-Output at codes 0, 16, 31, tt       1.6902, 1.8057, 1.9141 V  1.6902, 1.8057, 1.9141 V
+Output at 1 mA, tt                  1.8054 V                  1.8055 V
+Load regulation 1 to 50 mA, tt      1.97 mV                   2.06 mV
+Load regulation 1 to 50 mA, ff_hot  2.82 mV                   2.54 mV
+Output at codes 0, 16, 31, tt       1.6890, 1.8045, 1.9128 V  1.6891, 1.8046, 1.9128 V
 Trim step over the corners          0.398 to 0.403%           0.398 to 0.403%
 ==================================  ========================  ========================
 
@@ -547,8 +633,10 @@ search from reset to code 31 took 183 clocks, and a restart from code 31 to
 code 0 took 199.
 
 The search is checked in Icarus around the real-number model (section 9) by
-the command bench ``logic`` (benches/logic.py), which runs four testbenches.
-Their cases and results in the run of section 5 are listed below.
+the command bench ``logic`` (benches/logic.py), which runs four testbenches,
+the search testbench's 22 parts shared out over four simulations, three
+simulations at a time. Their cases and results in the run of section 5 are
+listed below.
 
 =====================  =================================================  ==========
 Testbench              Cases                                              Result
@@ -600,23 +688,31 @@ run, and the routed block is not checked by Magic or Netgen.
 --------------
 
 The error amplifier and the follower are drawn as one cell, isagate_core,
-of 276.5 by 56 um (15,484 um2), by a Magic script (layout/isagate_core.tcl)
-from the PDK's device generators. The input pair is one row of 34 fingers:
-the feedback and reference devices in ABBA ABBA order in the middle, and
-the balancing copy and the soft-start device in DSSD order at each end, so
-all four share one centroid, with a dummy at each end. The folding mirror and
-cascodes are interdigitated, the tail and follower current sources are split
-around their reference diodes, and every group has a guard ring. M1, M2, R1
-and C1 of the follower sit together, so V1 stays short. ss enters at the
-left edge with the other inputs, and vea leaves at the foot on metal3, away
-from the gate. The cell passes DRC in the PDK's KLayout deck and in Magic's
-full rules, and LVS matches, in the same run as section 5. Its extraction is
-capacitance only, and puts 73.2 fF of wiring on vea. The core's own
-configuration holds C1 at 63.8 times the extracted V1 parasitic at least
-(ff_cold), against a project limit of 10.
+of 337.1 by 56 um (18,879 um2), by a Magic script (layout/isagate_core.tcl)
+from the PDK's device generators. It was redrawn for the leaner amplifier,
+whose load resistors and lead-lag capacitors grew, and for the follower's
+load-following mirrors and its 10 pF C1. The input pair is one row of 34
+fingers of 10/1 um: the feedback and reference devices in ABBA ABBA order in
+the middle, and the balancing copy and the soft-start device in DSSD order
+at each end, so all four share one centroid, with a dummy at each end. The
+folding mirror and cascodes are interdigitated, the tail and follower
+current sources are split around their reference diodes, and every group
+has a guard ring. M1, M2, R1 and C1 of the follower sit together, so V1
+stays short, and the two load-following gates (isense) are joined on metal3
+along the foot. ss enters at the left edge with the other inputs, and vea
+leaves at the foot on metal3, away from the gate. The cell passes DRC in the
+PDK's KLayout deck and in Magic's full rules, and LVS matches, in the run of
+section 5 (configuration isagate_core). Its extraction is capacitance only.
+The stability testbench reads 69 to 81 fF at vea at 50 mA over the corners,
+with the limit's output device and the follower's input, and the amplifier's
+output pole then stays 5.3 times the crossover or more. The core's own
+configuration holds C1 at 174 times the extracted V1 parasitic at least
+(ff_hot), against a project limit of 10, and its planted via fault is still
+caught by LVS.
 
-The amplifier sits on the left, with its lead-lag capacitors along the top,
-and the follower with C1 on the right.
+The amplifier sits on the left, with its lead-lag capacitors along the top
+and its load resistors below them, the follower's devices in the middle, and
+C1's eight units on the right.
 
 .. image:: plots/core_layout.png
 
@@ -624,30 +720,15 @@ and the follower with C1 on the right.
 -----------------------
 
 The pending list of the sign-off (signoff/pending) is empty in the run of
-section 5, and every row of the specification and every project row is met.
-One stretch row is missed, and is printed in every run without gating it.
+section 5, and every row of the specification and every project row is met,
+the stretch row of the quiescent current included (32.6 uA at tt against
+40 uA).
 
-==========================================  ===========  ===========  ==========
-Row                                         Best figure  Stretch      Status
-==========================================  ===========  ===========  ==========
-Quiescent current at no load, tt            58.4 uA      40 uA        missed
-==========================================  ===========  ===========  ==========
-
-The block budget of the design puts the quiescent current near 59 uA, in
-the bias, the amplifier's branches, the follower and the 5 uA of the
-ladder, so the stretch row is out of reach with these branch currents. The
-soft-start and the current limit add 0.03 uA at tt (58.41 uA against
-58.39 uA for the landed design, in a ``signoff sim`` run of 9f306da outside
-CI).
-
-One case of the corner crossings, outside CI, misses a project row. After a
-brown-out at ss, -40 C, 3.0 V with low resistors and capacitors, the restart
-draws 62.1 mA against 60 mA (58.0 mA at most at the locked corners). The
-capacitor's low corner speeds the ramp, and the restart's peak is about twice
-the charging current plus the load, because ss restarts from 0 V while VOUT
-still holds about 0.75 V and the loop must catch the ramp. Starting ss from
-the level of fb instead of 0 V at a restart would remove the catch. This is
-not built, and the case is listed here and in doc/crossings.rst.
+All 45 cases of the corner crossings, outside CI, pass on commit b648dfa.
+The restart after a brown-out at ss, -40 C, 3.0 V with low resistors and
+capacitors, which drew 62.1 mA against 60 mA before the restart followed the
+output's level, now draws 55.1 mA (25.7 to 40.5 mA at the locked
+corners).
 
 The following checks were not run, or cover less than their names suggest.
 
@@ -656,11 +737,16 @@ The following checks were not run, or cover less than their names suggest.
   and the flow's LVS is not run.
 * The buffer testbench probes V1 by its extracted name, so it does not run
   on the core's schematic.
-* The stability, limit-loop and model block testbenches carry a 1 MOhm
-  resistor from the bias's ok delay node to its pull-up's source. It
-  carries no current at the operating point, and lets the solver find it
-  (design review, section 8). A chip-level simulation that starts the macro
-  from an operating point may need the same help, or a power-up transient.
+* The testbenches that solve the regulator from an operating point carry a
+  1 MOhm resistor from the bias's ok delay node to its pull-up's source,
+  and the trim testbench also ties the soft-start's two held samples (1 GOhm
+  from smp to fb, 1 TOhm from pus to gnd). They carry no current, or only
+  junction leakage, at the operating point, and let the solver find it
+  (design review, sections 8 and 10). A chip-level simulation that starts
+  the macro from an operating point may need the same help, or a power-up
+  transient.
+* The load step from no load starts from the operating point at no load,
+  the state after any idle time, and holds 20 us before the step.
 * The model's comparator offset and current are taken at tt only.
 * Only the core is drawn. The pass device, ladder, bias, comparator, level
   shifters, soft-start and current limit are schematics with estimated wire

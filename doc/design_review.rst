@@ -544,3 +544,240 @@ commit 5b304f2 and on commit 0f8136c.
      - 58.4 uA
      - 58.41 uA
      - 80 uA
+
+10. Review of the quiescent-current plan and of the landed soft-start
+---------------------------------------------------------------------
+
+The plan to cut the quiescent current was read by one reviewer who had only
+the specification, the plan and the landed netlists, and its findings (Q1
+to Q5) were hand analysis. Runs on the extracted core of the landed
+soft-start and current limit, at the four locked corners and at crossings,
+and a reading of CI's logs, found L7 to L9. The quiescent current was 58.4 uA
+at tt before this work (core 44.8 uA, ladder 5.0, bias 4.5, comparator with
+CMP_EN low 4.0), and 41.7, 57.0 and 81.0 uA at ss_cold, ff_cold and ff_hot.
+Each finding is fixed in the circuit. Unless a row says otherwise, the
+covering runs are those of the clean-clone run of ``.ci/run`` on commit
+b648dfa (2026-12-25, 1607 s wall on 8 cores), with the redrawn core
+extracted, and the before figures those of the run on commit 0f8136c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - Q1
+     - Follower at no load: a fixed 1 uA flag trip against one eighth of M2
+       would hold the pull-up flag low with the follower at 6 to 7 uA, and
+       close a second, uncompensated loop through the flag.
+     - serious
+     - The trip (XMIR, 0.3 uA) sits on the standing bias at about a tenth of
+       M2's standing current, and the flag mirror is four times XM6. With the
+       trip at half of it, 6 of 40 mismatch samples of the buffer testbench had
+       left the flag between the rails (note "Follower damping and pull-up flag
+       at light load").
+     - Buffer testbench, no load, four corners: flag within 11 to 25 mV of VIN,
+       dis below 0.5 uV, M2 at 1.66 to 2.68 uA
+   * - Q2
+     - One mirror from the sense diode can only sink: into V1 it starves M2
+       near 8 to 10 mA, into the gate it is positive feedback, into the PMOS
+       reference it halves the gate-pole ratio.
+     - serious
+     - The sense diode has its own NMOS mirror with two outputs: XMLV adds
+       1/12500 of the load to I2 at V1, and XMLD feeds a PMOS diode whose
+       mirror XMLG adds 1/3000 of the load to I1. The clamp replica and the
+       flag trip stay on the standing bias.
+     - Locked rows phase_margin and gate_pole, 0 to 50 mA: 50.4 degrees at
+       least (ff_hot, 5 mA, 0.7 uF, 10 mOhm), gate pole 14.4 times the
+       crossover at least. Mirror poles 88 MHz or more at 50 mA (the follower's
+       own run on the schematic, outside CI). Rows limit_short and
+       limit_phase_margin: held current 99.8 to 144.9 mA, limit loop margin
+       64.0 degrees at least
+   * - Q3
+     - Follower damping at ss_cold, 0.5 to 5 mA, where the pass gate's
+       capacitance has grown and the load-following part is small; a bench at
+       no load and 50 mA reads only points that pass.
+     - serious
+     - M1 and M2 share the standing current equally, M1 is 20 um and M2 10 um
+       wide, R1 is 90 kOhm and C1 10 pF (note "Follower damping and pull-up
+       flag at light load"). The buffer testbench sweeps 0, 0.5, 1, 2, 5, 10,
+       20 and 50 mA.
+     - Rows buffer_damping and buffer_c1_over_cp, eight loads, four corners: C1
+       margin 3.25 at least and C1 at 174 times the V1 parasitic at least (both
+       ff_hot)
+   * - Q4
+     - Amplifier cut in half with its impedances doubled: the vea pole falls to
+       about 6.1 MHz at ff_cold, 50 mA, and the limit loop's margin to about 49
+       degrees.
+     - serious
+     - The tail falls from 16 to 11 uA, and the load and lead-lag impedances
+       rise 1.4 times behind a node z1 whose 1.66 pF hides the long resistors'
+       capacitance (note "Amplifier output pole with a higher-impedance load").
+       The stability testbench prints the amplifier-output pole beside the
+       phase margin.
+     - Stability testbench: amplifier-output pole 5.3 times the crossover or
+       more (ff_cold, 50 mA, 0.7 uF, 100 mOhm, with 262 kOhm and 69 fF at vea).
+       Row limit_phase_margin: 64.0 degrees at least (ff_cold, 3.0 V, 0.7 uF,
+       10 mOhm). Row limit_leak (at most 0.3 uA): 0.00003 uA at most (ff_hot,
+       5.5 V)
+   * - Q5
+     - Comparator cut by CMP_EN: the input select moves the pair's gates to the
+       sense tap on the edge that starts the tail, and the pair's charge is
+       drawn through the sense tap.
+     - serious
+     - Every current source of the comparator is cut by CMP_EN, and its gates
+       stay parked on VTGT until a hold of 0.4 pF has charged, 3.8 to 10.7 us
+       after the enable, against the 33 us that the search waits (note
+       "Comparator input hold shorter than the first stage's settling").
+     - Row comparator_wake (at most 3.6 mV): 0.283 mV at most (ff_cold). Row
+       comparator_off: 0.008 uA at most (ff_hot). Row comparator_decisions: no
+       wrong decision at the four corners.
+   * - L7
+     - The load-step testbench at ss_cold fell back to a transient operating
+       point, the soft-start ramp ran from 0 V at time 0, and VOUT settled only
+       about 25 us before the step (drift -28.5 mV, read by no row).
+     - serious
+     - The testbench starts from the regulated-state start that the
+       operating-point testbenches share (benches/start_state.sp), the
+       transient fallback is switched off, and rows fail a drift of more than 1
+       mV before each step (note "Load step on a transient operating point").
+       Every other testbench that solves an operating point from scratch takes
+       the same start, and the trim testbench its ok start resistor (note "Trim
+       testbench sweep points at -40 C").
+     - Rows loadstep_drift and loadstep_drift_noload: 0 mV at every corner,
+       capacitor and ESR. CI's logs: no transient operating point is noted
+   * - L8
+     - READY was high while VOUT was shorted: a power-up into 50 mOhm raised
+       READY at nine of nine corners, and a 150 mA overload with VOUT at 0 V
+       left it high.
+     - serious
+     - READY is the AND of the end of the ramp, ok and a power-good comparator
+       of the ladder's pg tap against VREF (datasheet, section 7), which trips
+       at about 90% of the output with about 40 mV of hysteresis.
+     - Rows ready_short and ready_short_ramp (power-up into 50 mOhm): READY at
+       0.00004 of VCORE at most once the ramp has ended, at the four corners.
+       Row ready_overload: READY falls 0.084 to 0.113 us after the short and
+       rises after it, at every corner, supply and capacitor. Rows
+       power_good_rise, power_good_fall and power_good_hysteresis: rises at
+       90.41 to 90.49% and falls at 87.92 to 88.33% of 1.8 V, hysteresis 37.5
+       mV at least (power-good testbench, schematic). The 1 to 50 mA step: rows
+       ready_steady and ready_steady_noload, READY at 1.00 of VCORE at its
+       lowest at every corner
+   * - L9
+     - Restart after a brown-out at ss, -40 C, 3.0 V with low resistors and
+       capacitors: 62.1 mA against the 60 mA inrush row, because ss restarted
+       from 0 V while VOUT still held about 0.75 V.
+     - moderate
+     - ss restarts from a sample of fb taken while ok is low (note "Restart
+       from the output's level").
+     - Row restart_inrush, four corners: 25.7 to 40.5 mA, against 46.2 to
+       58.0 mA before. The crossing case in ``make crossings`` on commit
+       b648dfa: 55.1 mA, the least margin of the row, and all 45 cases of
+       the crossings pass.
+
+The joining of the three parts, and the runs at the four corners and at the
+crossings, found the following. Each has its covering run.
+
+* Load regulation at ff, 125 C and 3.0 V was 1.01% at 50 mA (outside the
+  locked corners, in a ``signoff sim`` of the loadreg testbench): the
+  load-following part of M1's current had raised vea to the follower's
+  input clamp, and the limit loop had no gain in a short there. The clamp's
+  three diodes are now 4 um wide instead of 10, so the clamp sits about
+  0.1 V lower, and the same run gives 0.29%.
+* The phase margin at ff_hot, 5 mA, 0.7 uF and 10 mOhm was 49.5 degrees on
+  the extracted core, against the plan's 50. The follower's reference
+  diodes are now 6.5 um wide instead of 8, so I1 and I2 rise by a fifth, and
+  the margin there is 50.4 degrees, for about 1 uA more at tt.
+* An untrimmed mismatch sample at tt found no operating point at 50 mA, and
+  the short-circuit testbench at ff_cold and 3.0 V needed more than 100
+  iterations. Every testbench that solves the regulator from an operating
+  point now takes the same regulated-state start (benches/start_state.sp):
+  nodesets on the ports, ss and ok at VIN, and 1000 iterations. The
+  stability testbench's nodeset on the follower's flag named a net that
+  the extracted core does not have, and was removed (note "Stability
+  operating point at light load").
+* Two trim cases of the corner crossings failed DC sweep points at -40 C on
+  ss with 3.0 V corners, where gmin stepping lost the bias and two held
+  samples of the soft-start floated (note "Trim testbench sweep points at
+  -40 C").
+* CI took 2066 s on commit 0631b0e, over the specification's 30 minutes.
+  The trim testbench now takes one operating point per temperature and
+  load instead of two, the logic testbench runs its search parts in four
+  simulations, and the start-up rows at 0.7 uF share the locked bias row's
+  runs, for the same checks; CI then took 1607 s.
+
+Two figures of the plan are missed, and neither is a row. The amplifier's
+DC gain is 230 at ss_cold and 228 at ff_hot and 50 mA (the amplifier's own
+runs on the schematic, outside CI), against the plan's 250; the trimmed
+error, the figure that the gain serves, is 0.448% at most against 1%. The
+follower's pair damping at 50 mA is 0.53 to 0.70 over the corners (the
+follower's own runs, outside CI), against the plan's 0.7, where R1 trades it
+against the C1 margin at no load (note "Follower damping and pull-up flag at
+light load"); the gate pole stays 14.4 times the crossover or more.
+
+The table below compares the figures that the core sets, and the margins
+that the plan allowed to fall, with those of the core before this work.
+Both columns are extracted, from the clean-clone runs on commit 0f8136c and
+on commit b648dfa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (0f8136c)
+     - After
+     - Floor of the plan
+     - Limit
+   * - Quiescent current at tt
+     - 58.4 uA
+     - 32.6 uA
+     - about 32 uA aimed
+     - 80 uA, stretch 40 uA
+   * - Phase margin, lowest of 0 to 50 mA, four corners
+     - 54.6 deg (ff_hot, 5 mA)
+     - 50.4 deg (ff_hot, 5 mA)
+     - 50 deg
+     - 45 deg
+   * - Gate pole over crossover, lowest
+     - 8.46 (ff_cold, 50 mA)
+     - 14.4 (ss_cold, 5 mA)
+     -
+     - 1
+   * - C1 margin of the follower, lowest
+     - 4.47 (ff_cold)
+     - 3.25 (ff_hot)
+     -
+     - 1
+   * - C1 over the V1 parasitic, lowest (core configuration)
+     - 63.8 (ff_cold)
+     - 174 (ff_hot)
+     -
+     - 10
+   * - Undershoot, 1 to 50 mA in 1 us, highest
+     - 12.6 mV (ss_cold)
+     - 13.3 mV (ss_cold)
+     - 30 mV
+     - 90 mV
+   * - PSRR at 10 kHz, 50 mA, lowest
+     - 53.8 dB (ff_hot)
+     - 53.8 dB (ff_hot)
+     - 46 dB
+     - 40 dB
+   * - Load regulation, highest
+     - 0.209% (ss_cold)
+     - 0.199% (ss_cold)
+     - 0.5%
+     - 1%
+   * - Output error after trim, mismatch samples, highest
+     - 0.378%
+     - 0.429%
+     - 0.6%
+     - 1%
+   * - Core size
+     - 276.5 by 56 um
+     - 337.1 by 56 um
+     -
+     -
