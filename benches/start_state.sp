@@ -36,9 +36,8 @@ RDELAY guard ready 1meg
 * operating point, and pus gnd, through 1 TOhm, which carries no more than
 * the junction leakage. In regulation pus acts on nothing, because the
 * device it drives is in series with one that is off once the ramp has
-* started. Like the ok start
-* resistor, they must stay out of any run with a power-up or a brown-out,
-* where they would pull the held samples.
+* started. Like the ok start resistor, they must stay out of any run with a
+* power-up or a brown-out, where they would pull the held samples.
 .subckt isagate_sample_start smp fb pus gnd
 RSAMPLE smp fb  1g
 RPUS    pus gnd 1t

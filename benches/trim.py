@@ -236,10 +236,10 @@ CREADY  ready   0 5f
 
 .include {root / 'benches' / 'sweep_hold.sp'}
 
-* Start the solver from the regulated state at the trim supply, as the
-* testbench fixture does, with ss and ok at VIN. The shared subcircuit takes
-* the corner's supply, which is not the trim supply, so the nodesets are
-* written here. A DC sweep point that fails from its neighbour falls back to
+* Start the solver from the regulated state at vin_dc, as the testbench
+* fixture does, with ss and ok at VIN: the trim supply for the search, and
+* the highest supply for the checks. The shared subcircuit takes the corner's
+* supply instead, so the nodesets are written here. A DC sweep point that fails from its neighbour falls back to
 * gmin stepping, which lost the bias and ok at 4.95 V, -40 C and 10 mA on ss
 * with low resistors and capacitors, until the ok delay node got its start
 * resistor. The soft-start's two held samples need one each, or sweeps at
