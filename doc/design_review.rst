@@ -707,7 +707,8 @@ crossings, found the following. Each has its covering run.
   The trim testbench now takes one operating point per temperature and
   load instead of two, the logic testbench runs its search parts in four
   simulations, and the start-up rows at 0.7 uF share the locked bias row's
-  runs, for the same checks; CI then took 1607 s.
+  runs, for the same checks; CI then took 1607 s (note "Sign-off over the
+  specification's 30 minutes").
 
 Two figures of the plan are missed, and neither is a row. The amplifier's
 DC gain is 230 at ss_cold and 228 at ff_hot and 50 mA (the amplifier's own
