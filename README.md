@@ -114,7 +114,7 @@ testbenches that do not hold the core.
 | Undershoot, 0 to 50 mA in 1 us, from no load | 21.8 mV | 25.1 mV (ff_hot) | extracted | 90 mV (project row) |
 | PSRR at 10 kHz, 50 mA | 54.0 dB | 53.8 dB (ff_hot) | extracted | 40 dB min |
 | Whole circuit, power-up, trim search started on the ramp, 50 mA | 0.211% | 0.211% (tt) | extracted | 1% |
-| VOUT peak at power-up | 1.808 V | 1.809 V (ff_hot) | extracted | 1.98 V (project row) |
+| VOUT peak at power-up | 1.807 V | 1.809 V (ff_hot) | extracted | 1.98 V (project row) |
 | VOUT inside 1% after the supply ramp | 151.7 us | 184.9 us (ss_cold, 1.3 uF) | extracted | 200 us (project row) |
 | VOUT rise, 10 to 90%, 10 us ramp | 95.6 us | 72.6 to 122.5 us | extracted | 30 to 150 us (project row) |
 | VIN current peak at power-up, 1.3 uF | 28.3 mA | 39.0 mA (ff_hot) | extracted | 60 mA (project row) |
