@@ -10,11 +10,12 @@
 
 * Near the regulated state. ss and ok start at VIN, where the soft-start and
 * the bias leave them, because a mismatch sample at tt found no operating
-* point at 50 mA without them.
-.subckt isagate_regulated_state vout fb tap sense gate vea ss ok
+* point at 50 mA without them. supply is the VIN of the operating point,
+* the corner's own unless a testbench solves it at another.
+.subckt isagate_regulated_state vout fb tap sense gate vea ss ok params: supply={vdd}
 .nodeset v(vout)=1.8 v(fb)=1.2 v(tap)=1.2 v(sense)=1.2
-.nodeset v(gate)={vdd-1.0} v(vea)={vdd-1.9}
-.nodeset v(ss)={vdd} v(ok)={vdd}
+.nodeset v(gate)={supply-1.0} v(vea)={supply-1.9}
+.nodeset v(ss)={supply} v(ok)={supply}
 .ends isagate_regulated_state
 
 * The bias's ok delay node is pulled up by only 20 nA, so gmin stepping holds

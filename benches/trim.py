@@ -236,18 +236,16 @@ CREADY  ready   0 5f
 
 .include {root / 'benches' / 'sweep_hold.sp'}
 
-* Start the solver from the regulated state at vin_dc, as the testbench
-* fixture does, with ss and ok at VIN: the trim supply for the search, and
-* the highest supply for the checks. The shared subcircuit takes the corner's
-* supply instead, so the nodesets are written here. A DC sweep point that fails from its neighbour falls back to
-* gmin stepping, which lost the bias and ok at 4.95 V, -40 C and 10 mA on ss
-* with low resistors and capacitors, until the ok delay node got its start
+* Start the solver from the regulated state at vin_dc, with the fixture's
+* nodesets: the trim supply for the search, and the highest supply for the
+* checks. A DC sweep point that fails from its neighbour falls back to gmin
+* stepping, which lost the bias and ok at 4.95 V, -40 C and 10 mA on ss with
+* low resistors and capacitors, until the ok delay node got its start
 * resistor. The soft-start's two held samples need one each, or sweeps at
 * -40 C on ss with high resistors and capacitors stop part way.
 .include {root / 'benches' / 'start_state.sp'}
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.sense)=1.2
-.nodeset v(xdut.xreg.gate)={{vin_dc-1.0}} v(xdut.vea)={{vin_dc-1.9}}
-.nodeset v(xdut.xreg.ss)={{vin_dc}} v(xdut.xreg.ok)={{vin_dc}}
+XSTATE   vout xdut.fb xdut.fb xdut.sense xdut.xreg.gate xdut.vea xdut.xreg.ss xdut.xreg.ok
++        isagate_regulated_state supply={{vin_dc}}
 XOKSTART xdut.xreg.xbias.guard xdut.xreg.xbias.ready isagate_ok_start
 XSMPSTART xdut.xreg.xss.smp xdut.fb xdut.xreg.xss.pus 0 isagate_sample_start
 
