@@ -683,14 +683,16 @@ crossings, found the following. Each has its covering run.
 
 * Load regulation at ff, 125 C and 3.0 V was 1.01% at 50 mA (outside the
   locked corners, in a ``signoff sim`` of the loadreg testbench): the
-  load-following part of M1's current had raised vea to the follower's
-  input clamp, and the limit loop had no gain in a short there. The clamp's
+  load-following part of M1's current had brought vea down to the
+  follower's input clamp, and the limit loop had no gain in a short there
+  (note "Follower input clamp reached at 50 mA, 3.0 V and 125 C"). The clamp's
   three diodes are now 4 um wide instead of 10, so the clamp sits about
   0.1 V lower, and the same run gives 0.29%.
 * The phase margin at ff_hot, 5 mA, 0.7 uF and 10 mOhm was 49.5 degrees on
   the extracted core, against the plan's 50. The follower's reference
   diodes are now 6.5 um wide instead of 8, so I1 and I2 rise by a fifth, and
-  the margin there is 50.4 degrees, for about 1 uA more at tt.
+  the margin there is 50.4 degrees, for about 1 uA more at tt (note "Phase
+  margin at 5 mA under the plan's 50 degrees").
 * An untrimmed mismatch sample at tt found no operating point at 50 mA, and
   the short-circuit testbench at ff_cold and 3.0 V needed more than 100
   iterations. Every testbench that solves the regulator from an operating
