@@ -181,7 +181,7 @@ ff_hot   ff       5.5 V      125 C        low, 1.98 V
 
 Every figure in this section, and in sections 7 to 11, comes from ``signoff
 run signoff/isagate.toml`` in the clean-clone run of ``.ci/run`` on commit
-b648dfa (2026-12-25, 1607 s wall on 8 cores), unless it names another
+d748b5a (2026-12-25, 1557 s wall on 8 cores), unless it names another
 run. Figures marked extracted come from testbenches that hold the drawn core
 as its extracted netlist (capacitance only), with the other blocks as
 schematics. Figures marked schematic come from block testbenches without the

@@ -557,7 +557,7 @@ at tt before this work (core 44.8 uA, ladder 5.0, bias 4.5, comparator with
 CMP_EN low 4.0), and 41.7, 57.0 and 81.0 uA at ss_cold, ff_cold and ff_hot.
 Each finding is fixed in the circuit. Unless a row says otherwise, the
 covering runs are those of the clean-clone run of ``.ci/run`` on commit
-b648dfa (2026-12-25, 1607 s wall on 8 cores), with the redrawn core
+d748b5a (2026-12-25, 1557 s wall on 8 cores), with the redrawn core
 extracted, and the before figures those of the run on commit 0f8136c.
 
 .. list-table::
@@ -709,7 +709,8 @@ crossings, found the following. Each has its covering run.
   The trim testbench now takes one operating point per temperature and
   load instead of two, the logic testbench runs its search parts in four
   simulations, and the start-up rows at 0.7 uF share the locked bias row's
-  runs, for the same checks; CI then took 1607 s (note "Sign-off over the
+  runs, for the same checks; CI then took 1607 s on b648dfa and 1557 s on
+  d748b5a (note "Sign-off over the
   specification's 30 minutes").
 
 Two figures of the plan are missed, and neither is a row. The amplifier's
@@ -724,7 +725,7 @@ light load"); the gate pole stays 14.4 times the crossover or more.
 The table below compares the figures that the core sets, and the margins
 that the plan allowed to fall, with those of the core before this work.
 Both columns are extracted, from the clean-clone runs on commit 0f8136c and
-on commit b648dfa.
+on commit d748b5a.
 
 .. list-table::
    :header-rows: 1

@@ -24,5 +24,6 @@ Three testbenches spent time on work that checked nothing more:
   project rows at 0.7 uF now take the testbench's value, and each has a twin
   at 1.3 uF.
 
-The next clean-clone run, on commit b648dfa, took 1607 s: spec 1281 s,
+The next clean-clone run, on commit b648dfa, took 1607 s, and the one on
+d748b5a 1557 s with the same figures. On b648dfa: spec 1281 s,
 faults 164 s, and the core's configuration about 150 s.

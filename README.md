@@ -91,7 +91,7 @@ again when VOUT returns. It holds through the 0 and 1 to 50 mA load steps.
 
 The table below gives the figures at tt (5.0 V, 27 C) and the worst of the
 four locked corners, from the clean-clone run of `.ci/run` on commit
-b648dfa (2026-12-25). The datasheet, `doc/datasheet.rst`, gives every
+d748b5a (2026-12-25). The datasheet, `doc/datasheet.rst`, gives every
 corner and the typical curves. Figures marked extracted come from
 testbenches that hold the drawn core as its extracted netlist (capacitance
 only), with the other blocks as schematics with junction areas and estimated
@@ -186,10 +186,11 @@ the CI run above.
 
 The project is judged by `signoff`, a sign-off command installed on the
 machine, which this project needs. Only its last line SIGNOFF PASS means
-signed off. The whole of `.ci/run` on a clean clone of commit b648dfa with
+signed off. The whole of `.ci/run` on a clean clone of commit d748b5a with
 an empty HOME (packages, tests and sign-off of both configurations) took
-1607 s of wall time on 8 cores, under the specification's 30 minutes. It
-was 1575 s on commit 0f8136c, before the quiescent-current work, and 2066 s
+1557 s of wall time on 8 cores, under the specification's 30 minutes, and
+every figure came out as in the run on b648dfa (1607 s). It was 1575 s on
+commit 0f8136c, before the quiescent-current work, and 2066 s
 on commit 0631b0e, the same circuits as now with the trim, logic and
 start-up testbenches as they stood then; those three now take fewer
 operating points, simulations and duplicate runs for the same checks. Both
@@ -210,9 +211,9 @@ of 0.548% against 0.400%, and an output at code 31 of 1.9159 V against
 1.9141 V.
 
 Both commands of section 5 were run in the same clone after CI, with an
-empty HOME. `make top` took 366 s and printed the rows function_typical and
-function (0.211%) and comparator_wake (0.23 mV) as met, and make reported no
-error. `make test` passed its 124 tests with exit status 0.
+empty HOME. `make top` printed the rows function_typical and function
+(0.211%) and comparator_wake (0.23 mV) as met, with exit status 0, and
+`make test` passed its 124 tests.
 
 Outside CI, `make crossings` ran 45 cases on a clean clone of commit
 b648dfa (doc/crossings.rst, 23 minutes of wall time beside the two README
