@@ -176,6 +176,11 @@ ff_cold  ff       5.5 V      -40 C        low, 1.98 V
 ff_hot   ff       5.5 V      125 C        low, 1.98 V
 =======  =======  =========  ===========  =============================
 
+The corners above, and the corner crossings, use tt, ss and ff devices only;
+no skewed corner is simulated. With fs devices (slow NMOS, fast PMOS) at
+125 C and 3.0 V, the follower's input clamp holds the pass gate up, so at
+50 mA the output error after trim and the PSRR at 10 kHz fail their rows.
+
 5. Electrical characteristics
 -----------------------------
 
@@ -565,7 +570,9 @@ from a transistor power-up with a 10 us ramp, because the detector has
 hysteresis. Only the comparator's offset (22 uV) and current (6.2 uA) are
 typical values from the comparator testbench, and are not taken at each
 corner. Each parameter's source is named beside it in the model, and its
-defaults are the tt extraction of the run of section 5.
+defaults are the tt extraction of the run of section 5, except
+QUIESCENT_CURRENT and FOLLOWER_LOAD_SHARE, whose defaults are not from that
+run: they date from before the follower's current followed the load.
 
 The bench then runs the model in Icarus and the transistors in ngspice on
 three cases: the load step from 1 to 50 mA in 1 us with 1 uF and 50 mOhm,

@@ -722,6 +722,10 @@ follower's own runs, outside CI), against the plan's 0.7, where R1 trades it
 against the C1 margin at no load (note "Follower damping and pull-up flag at
 light load"); the gate pole stays 14.4 times the crossover or more.
 
+No skewed corner is run. With fs devices at 125 C and 3.0 V the follower's
+input clamp holds the pass gate up: at 50 mA the trimmed error and PSRR fail
+their rows (datasheet, section 4).
+
 The table below compares the figures that the core sets, and the margins
 that the plan allowed to fall, with those of the core before this work.
 Both columns are extracted, from the clean-clone runs on commit 0f8136c and

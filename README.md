@@ -197,7 +197,9 @@ operating points, simulations and duplicate runs for the same checks. Both
 configurations ended SIGNOFF PASS, with `signoff/pending` empty. Every row
 of the specification and every project row is met at the four corners, with
 the core extracted, and the quiescent stretch row (40 uA at tt) is met at
-32.6 uA.
+32.6 uA. The corners use tt, ss and ff devices only: with fs devices (slow
+NMOS, fast PMOS) at 125 C, 3.0 V and 50 mA, the output error after trim and
+the PSRR at 10 kHz fail their rows (datasheet, section 4).
 
 Five planted faults are caught in that run: a via left out of the
 follower's V1 in the layout script (by LVS), crossed enable lines on the
